@@ -1,0 +1,85 @@
+vinlog amplifier, one sample at each gain with the ADC kick
+.include spice/vinlog_scamp.spice
+
+* schedule of a sample at c = 2 (L = 1, A = 2, M = 4), tick 0 starts at t0
+.param tick=13.0208u t0=2u edge=1n
+.param a=2 m=4 gsel=0
+.param drop={gsel==0 ? 0.55 : (gsel==1 ? 0.80 : 1.10)}
+.param ta={t0+a*tick} tm={t0+m*tick} tv={tm+4*tick} te={tm+8*tick}
+.param ton={t0+(a-1)*tick} tsp={ta+tick/2}
+.csparam tick={tick}
+.csparam t0={t0}
+.csparam a={a}
+.csparam m={m}
+
+* supplies; vamp feeds the amplifier and its bias alone
+vamp vdda 0 {vdd}
+vlog vddl 0 {vdd}
+
+* stand-ins for the IOTA and VCM outputs of vinlog_bias until it is included
+iota vdda iota pwl(0 0 {ton} 0 {ton+100n} 200n {te} 200n {te+100n} 0)
+rota vdda iota 10g
+vcm cmsrc 0 0.6
+rcm cmsrc vcm 100k
+
+* sensor drop behind its resistance, Kelvin return at ground
+vsen sensrc 0 pwl(0 0 {t0} 0 {t0+100n} {drop} {tsp} {drop} {tsp+100n} 0)
+rsen sensrc sense_p 330k
+csen sense_p 0 2p
+rsn sense_n 0 10
+
+* control lines through kit cells
+.subckt linedrv in line line_n vdd
+rin in a 1k
+xbuf a 0 0 vdd vdd line sky130_fd_sc_hd__buf_2
+xinv a 0 0 vdd vdd line_n sky130_fd_sc_hd__inv_2
+.ends
+vpen pen 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {te} {vdd} {te+edge} 0)
+vpxv pxv 0 pwl(0 0 {t0} 0 {t0+edge} {a>1 ? vdd : 0} {ton} {a>1 ? vdd : 0} {ton+edge} 0)
+vpxo pxo 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ta} {vdd} {ta+edge} 0)
+vpsp psp 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {tsp} {vdd} {tsp+edge} 0)
+vpsn psn 0 pwl(0 0 {tm} 0 {tm+edge} {vdd} {te} {vdd} {te+edge} 0)
+vpc0 pc0 0 pwl(0 0 {tm} 0 {tm+edge} {vdd} {te} {vdd} {te+edge} 0)
+vpc1 pc1 0 pwl(0 0 {tm} 0 {tm+edge} {gsel>=1 ? vdd : 0} {te} {gsel>=1 ? vdd : 0} {te+edge} 0)
+vpc2 pc2 0 pwl(0 0 {tm} 0 {tm+edge} {gsel>=2 ? vdd : 0} {te} {gsel>=2 ? vdd : 0} {te+edge} 0)
+xden pen ota_en ota_en_n vddl linedrv
+xdxv pxv amp_xv amp_xv_n vddl linedrv
+xdxo pxo amp_xo amp_xo_n vddl linedrv
+xdsp psp amp_sp amp_sp_n vddl linedrv
+xdsn psn amp_sn amp_sn_n vddl linedrv
+xdc0 pc0 amp_cf0 amp_cf_n0 vddl linedrv
+xdc1 pc1 amp_cf1 amp_cf_n1 vddl linedrv
+xdc2 pc2 amp_cf2 amp_cf_n2 vddl linedrv
+
+xamp vdda 0 iota vcm sense_p sense_n out ota_en ota_en_n amp_xv amp_xv_n amp_xo amp_xo_n
++ amp_sp amp_sp_n amp_sn amp_sn_n amp_cf2 amp_cf1 amp_cf0 amp_cf_n2 amp_cf_n1 amp_cf_n0 vinlog_scamp
+
+* pin and board, then the ADC's 10 pF from 0 V through its sampling switch at VALID
+cload out 0 5p
+vvalid valid 0 pwl(0 0 {tv} 0 {tv+edge} 1 {te} 1 {te+edge} 0)
+sadc out adc valid 0 adcsw
+sdis adc 0 0 valid dissw
+cadc adc 0 10p
+.model adcsw sw vt=0.5 vh=0 ron=2k roff=1e15
+.model dissw sw vt=-0.5 vh=0 ron=1k roff=1e15
+
+* the default gmin of 1e-12 across each junction would leak about 1 pA into
+* the floating summing node, far more than its diffusions do
+.option reltol=1e-4 gmin=1e-15
+
+.control
+set num_threads=1
+echo "tick $&tick" > amp_schedule
+echo "t0 $&t0" >> amp_schedule
+echo "a $&a" >> amp_schedule
+echo "m $&m" >> amp_schedule
+save v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
+foreach g 0 1 2
+  alterparam gsel=$g
+  reset
+  tran 0.1u 165u
+  wrdata amp_wave_$g v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Figures of the amplifier transient written by benches/amp.sp."""
+
+import os
+import sys
+
+import numpy as np
+
+GAIN = {0: 10 / 5, 1: 10 / 7, 2: 10 / 10}
+KICK_WAIT = 25e-6
+GUARD = 2e-9
+SCHEDULE_KEYS = ("tick", "t0", "a", "m")
+
+
+class TransientError(Exception):
+    pass
+
+
+def read_schedule(path):
+    if not os.path.isfile(path):
+        raise TransientError(f"missing file: {path}")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise TransientError(f"{path}: cannot read line {line.strip()!r}")
+            try:
+                values[words[0]] = float(words[1])
+            except ValueError as error:
+                raise TransientError(f"{path}: cannot read line {line.strip()!r}") from error
+    missing = [key for key in SCHEDULE_KEYS if key not in values]
+    if missing:
+        raise TransientError(f"{path}: no value for {', '.join(missing)}")
+    if values["tick"] <= 0 or not values["m"] > values["a"] >= 1:
+        raise TransientError(f"{path}: schedule out of order: {values}")
+    return values
+
+
+def read_wave(path):
+    """Time and the five saved signals: out, x, sense_p, sense_n, supply current."""
+    if not os.path.isfile(path):
+        raise TransientError(f"missing file: {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise TransientError(f"unreadable file {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 10:
+        raise TransientError(f"{path}: expected 10 columns and 2 or more rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise TransientError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    for column in (2, 4, 6, 8):
+        if not np.array_equal(time, data[:, column]):
+            raise TransientError(f"{path}: signals on different time points")
+    if np.any(np.diff(time) <= 0):
+        raise TransientError(f"{path}: time must rise")
+    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise TransientError(f"no sample at {when:.4g} s (run covers {time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, signal))
+
+
+def mean_over(time, signal, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise TransientError(f"no samples over {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([value_at(time, signal, start)], signal[inside], [value_at(time, signal, stop)]))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def minimum_over(time, signal, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise TransientError(f"no samples over {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    ends = [value_at(time, signal, start), value_at(time, signal, stop)]
+    return float(min(np.min(signal[inside], initial=np.inf), *ends))
+
+
+def figures(schedule, wave, gain):
+    """Figures of one gain.
+
+    The reference is the output just before the hold ends (M+8), 52 us after
+    the ADC connects. The ADC's charge leaves the summing node's charge alone,
+    so that is the value the amplify phase settles to as well.
+    """
+    tick, t0 = schedule["tick"], schedule["t0"]
+    t_on = t0 + (schedule["a"] - 1) * tick
+    t_sample = t0 + schedule["a"] * tick
+    t_amplify = t0 + schedule["m"] * tick
+    t_valid = t_amplify + 4 * tick
+    t_end = t_amplify + 8 * tick
+    time, out, x, sense_p, sense_n, supply = wave
+
+    reference = value_at(time, out, t_end - GUARD)
+    if abs(reference) < 1e-3:
+        raise TransientError(f"output reference of {reference:.4g} V; the amplifier did not amplify")
+    amplified = value_at(time, out, t_valid - GUARD)
+    kicked = value_at(time, out, t_valid + KICK_WAIT)
+    drop = value_at(time, sense_p, t_sample - GUARD) - value_at(time, sense_n, t_sample - GUARD)
+    if drop <= 0:
+        raise TransientError(f"sampled drop of {drop:.4g} V")
+    return {
+        "settle_pct": 100 * abs(amplified - reference) / abs(reference),
+        "x_min_v": minimum_over(time, x, t_on, t_end - GUARD),
+        "kick_err_pct": 100 * abs(kicked - reference) / abs(reference),
+        "gain_err_pct": 100 * (reference / (gain * drop) - 1),
+        "iota_ua": -1e6 * mean_over(time, supply, t_on, t_end - GUARD),
+    }
+
+
+def main(directory):
+    schedule = read_schedule(os.path.join(directory, "amp_schedule"))
+    lines = []
+    for gain_index, gain in GAIN.items():
+        wave = read_wave(os.path.join(directory, f"amp_wave_{gain_index}"))
+        for name, value in figures(schedule, wave, gain).items():
+            lines.append(f"{name} = {value:.6g}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else ""))
+    except TransientError as error:
+        print(f"amp_transient: {error}", file=sys.stderr)
+        sys.exit(1)
