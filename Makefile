@@ -7,16 +7,25 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 LEAVES := vinlog_bias vinlog_idac vinlog_latch_core vinlog_resolve vinlog_ota vinlog_sccap
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+CONFIG := signoff/vinlog.toml
+CORNER ?= tt
+TOOLS := xschem ngspice iverilog vvp yosys sta openroad signoff python3
 
-.PHONY: all netlists check-tools clean
+.PHONY: all build netlists check-tools unit test signoff pending demo plots clean \
+	bench-ranging bench-tracking bench-logcal bench-latch_offset bench-settle bench-amp \
+	bench-amp_loop bench-idac bench-power
 
-all: netlists
+all: build
 
 check-tools:
-	@for tool in xschem ngspice iverilog yosys python3; do \
+	@for tool in $(TOOLS); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -f $(XSCHEMRC) || { echo "missing kit: $(XSCHEMRC) (set PDK_ROOT)" >&2; exit 1; }
+	@test -f $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice || \
+	  { echo "missing kit: sky130_fd_sc_hd under $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
+
+build: netlists ctrl-cosim ctrl-syn
 
 netlists: $(NETLISTS)
 
@@ -28,6 +37,39 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | check-tools
 	  --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(<F) >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+$(BUILD)/xschem/vinlog_idac.spice: xschem/vinlog_idac_unit.sch xschem/vinlog_idac_unit.sym
+
+include mk/ctrl.mk
+
+unit:
+	python3 -m unittest discover -s tests
+
+# what CI runs
+test: build unit signoff
+
+# signoff on every configuration in signoff/, then the open list
+signoff: build
+	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || status=1; \
+	done; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+# one bench at one corner while designing
+bench-%: build
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# one conversion of a sensor (R in ohms, suffix k or M allowed) at tt
+R ?= 320k
+demo: build
+	@value=$$(python3 benches/demo.py --check '$(R)') || exit 1; \
+	signoff sim $(CONFIG) ranging --corner tt --at rsensor=$$value | tee $(BUILD)/demo.log; \
+	python3 benches/demo.py --report $$value $(BUILD)/signoff
+
+plots: build
+	python3 doc/plots/make_plots.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,12 +1,13 @@
 vinlog amplifier, one sample at each gain with the ADC kick
 .include spice/vinlog_scamp.spice
 
-* schedule of a sample at c = 2 (L = 1, A = 2, M = 4), tick 0 starts at t0
+* schedule of a sample at c = 2 (L = 2, A = 2, M = 5), tick 0 starts at t0; while
+* the OTA is off, AMP_XV and AMP_XO hold X and OUT on VCM
 .param tick=13.0208u t0=2u edge=1n
-.param a=2 m=4 gsel=0
+.param a=2 m=5 gsel=0
 .param drop={gsel==0 ? 0.55 : (gsel==1 ? 0.80 : 1.10)}
 .param ta={t0+a*tick} tm={t0+m*tick} tv={tm+4*tick} te={tm+8*tick}
-.param ton={t0+(a-1)*tick} tsp={ta+tick/2}
+.param ton={t0+(a-1)*tick} tsp={ta+tick/2} toff={te+tick/2}
 .csparam tick={tick}
 .csparam t0={t0}
 .csparam a={a}
@@ -17,7 +18,7 @@ vamp vdda 0 {vdd}
 vlog vddl 0 {vdd}
 
 * stand-ins for the IOTA and VCM outputs of vinlog_bias until it is included
-iota vdda iota pwl(0 0 {ton} 0 {ton+100n} 200n {te} 200n {te+100n} 0)
+iota vdda iota pwl(0 0 {ton} 0 {ton+100n} 200n {toff} 200n {toff+100n} 0)
 rota vdda iota 10g
 vcm cmsrc 0 0.6
 rcm cmsrc vcm 100k
@@ -34,9 +35,9 @@ rin in a 1k
 xbuf a 0 0 vdd vdd line sky130_fd_sc_hd__buf_2
 xinv a 0 0 vdd vdd line_n sky130_fd_sc_hd__inv_2
 .ends
-vpen pen 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {te} {vdd} {te+edge} 0)
-vpxv pxv 0 pwl(0 0 {t0} 0 {t0+edge} {a>1 ? vdd : 0} {ton} {a>1 ? vdd : 0} {ton+edge} 0)
-vpxo pxo 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ta} {vdd} {ta+edge} 0)
+vpen pen 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {toff} {vdd} {toff+edge} 0)
+vpxv pxv 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0 {toff} 0 {toff+edge} {vdd})
+vpxo pxo 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {te} 0 {te+edge} {vdd})
 vpsp psp 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {tsp} {vdd} {tsp+edge} 0)
 vpsn psn 0 pwl(0 0 {tm} 0 {tm+edge} {vdd} {te} {vdd} {te+edge} 0)
 vpc0 pc0 0 pwl(0 0 {tm} 0 {tm+edge} {vdd} {te} {vdd} {te+edge} 0)
@@ -77,7 +78,7 @@ save v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
 foreach g 0 1 2
   alterparam gsel=$g
   reset
-  tran 0.1u 165u
+  tran 0.1u 185u
   wrdata amp_wave_$g v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
   destroy all
 end

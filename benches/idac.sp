@@ -3,7 +3,7 @@ vinlog idac: excitation currents against the bench bias, one tick after turn-on
 
 vdd vdd 0 {vdd}
 ibias ibp 0 100n
-ribias ibp 0 1g
+ribias ibp 0 10g
 cpin ibp 0 2p
 vib ibp ib2 0
 rpin ib2 ib 100
@@ -14,17 +14,18 @@ xidac vdd 0 vb en0 en1 en2 en3 en4 en0_n en1_n en2_n en3_n en4_n sp vinlog_idac
 * sensor node held at 0.6 V by the bench meter
 vsp sp 0 0.6
 
-* c = 4, 3, 2, 1, 0 in turn, 40 us idle before each; group k is on while c <= 4 - k
-.param t0=40u tp=80u ton=25u
+* c = 4, 3, 2, 1, 0 in turn, 25 us idle before each; group k is on while c <= 4 - k,
+* the buffer runs at full current from a tick before
+.param t0=30u tp=50u ton=25u tick=13.0208u
 vg g 0 pulse(0 {vdd} {t0} 2n 2n {ton} {tp})
-vpre pr 0 pulse(0 {vdd} {t0-13u} 2n 2n {ton+13u} {tp})
-xlp pr pre pre_n vdd 0 bench_line
+vpre pr 0 pulse(0 {vdd} {t0-tick} 2n 2n {ton+tick} {tp})
 ve4 e4 0 pulse(0 {vdd} {t0} 2n 2n {ton+4*tp} {5*tp})
 ve3 e3 0 pulse(0 {vdd} {t0+tp} 2n 2n {ton+3*tp} {5*tp})
 ve2 e2 0 pulse(0 {vdd} {t0+2*tp} 2n 2n {ton+2*tp} {5*tp})
 ve1 e1 0 pulse(0 {vdd} {t0+3*tp} 2n 2n {ton+tp} {5*tp})
 ve0 e0 0 pulse(0 {vdd} {t0+4*tp} 2n 2n {ton} {5*tp})
 xlg g gbuf gbuf_n vdd 0 bench_line
+xlp pr pre pre_n vdd 0 bench_line
 xl0 e4 en0 en0_n vdd 0 bench_line
 xl1 e3 en1 en1_n vdd 0 bench_line
 xl2 e2 en2 en2_n vdd 0 bench_line
@@ -37,37 +38,23 @@ xlo ota ota_n vdd 0 bench_low
 .option klu
 .control
 set num_threads=1
-save i(vsp) v(vb) v(ib) i(vib)
-tran 0.2u 400u
+save i(vsp) i(vib)
+tran 0.2u 280u
 let isp = i(vsp)
-* one tick after each turn-on
-meas tran i0u1 avg isp from=52.5u to=53.02u
-meas tran i0u4 avg isp from=132.5u to=133.02u
-meas tran i1u6 avg isp from=212.5u to=213.02u
-meas tran i6u4 avg isp from=292.5u to=293.02u
-meas tran i25u6 avg isp from=372.5u to=373.02u
-meas tran ibias avg i(vib) from=30u to=38u
+meas tran ibias avg i(vib) from=20u to=28u
 let ib = -ibias
-print ib
+
+* one tick after each turn-on
+meas tran i0u1 avg isp from=42.5u to=43.02u
+meas tran i0u4 avg isp from=92.5u to=93.02u
+meas tran i1u6 avg isp from=142.5u to=143.02u
+meas tran i6u4 avg isp from=192.5u to=193.02u
+meas tran i25u6 avg isp from=242.5u to=243.02u
 let err_0u1_pct = (i0u1/ib - 1)*100
 let err_0u4_pct = (i0u4/(4*ib) - 1)*100
 let err_1u6_pct = (i1u6/(16*ib) - 1)*100
 let err_6u4_pct = (i6u4/(64*ib) - 1)*100
 let err_25u6_pct = (i25u6/(256*ib) - 1)*100
-let vdiffv = v(vb)-v(ib)
-meas tran vdiff avg vdiffv from=372.5u to=373.02u
-meas tran vdiff0 avg vdiffv from=30u to=35u
-meas tran ileak avg isp from=30u to=38u
-print vdiff vdiff0 ileak
-meas tran t1 avg isp from=360.5u to=361u
-meas tran t2 avg isp from=361.5u to=362u
-meas tran t5 avg isp from=364.5u to=365u
-meas tran t10 avg isp from=369.5u to=370u
-meas tran t20 avg isp from=379.5u to=380u
-meas tran t24 avg isp from=383.5u to=384u
-print t1 t2 t5 t10 t20 t24
-meas tran vdiffm avg vdiffv from=350u to=359u
-print vdiffm
 print err_0u1_pct err_0u4_pct err_1u6_pct err_6u4_pct err_25u6_pct
 .endc
 .end

@@ -75,11 +75,12 @@ vinlog_idac         xschem  256 cascoded PMOS units of 100 nA in cumulative
                             groups of 1, 3, 12, 48 and 192, two series
                             switches a group
 vinlog_latch_core   xschem  C_S of 8 units with bottom-plate switches,
-                            attenuating capacitors, starved cross-coupled
-                            latch with auto-zero
-vinlog_resolve      xschem  starved first stage, inverter chains and XOR that
-                            raise DONE once the latch has resolved
-vinlog_ota          xschem  folded-cascode OTA, PMOS input pair at VCM
+                            attenuating capacitors, capacitively coupled
+                            auto-zeroed inverters with a starved tail
+vinlog_resolve      xschem  differential detector starved from IDET, gain
+                            stage, inverter and AND with DET_EN
+vinlog_ota          xschem  recycling folded-cascode OTA, PMOS input pair at
+                            VCM, output high impedance while off
 vinlog_sccap        xschem  Cs of 10 units of 50 fF, Cf of 5, 2 and 3 units,
                             amplifier switches
 vinlog_scamp        SPICE   vinlog_ota with vinlog_sccap
@@ -89,12 +90,65 @@ vinlog_ctrl         SV      sequencer, clock gate, counter, calibration,
                             decision, current stepping, outputs
 ==================  ======  =================================================
 
+Bias and excitation
+~~~~~~~~~~~~~~~~~~~
+
+The reference is one IDAC unit and its cascode, diode-connected at the cascode
+drain and fed by the 100 nA that the bench draws out of IBIAS. Mirror and
+cascode share one gate line; the cascode is wide and in weak inversion, so the
+mirror device keeps about 0.3 V of drain-source voltage. An idle unit carries
+no current and sits in triode, and at turn-on it releases part of its channel
+charge onto the shared line. The line therefore follows the reference through a
+switch while the IDAC is idle, and is driven by an auto-zeroed buffer while the
+IDAC is on. The buffer stores its offset on a 4 pF capacitor during idle ticks
+and runs at full current (GBUF_PRE) from a tick before the IDAC turns on, so the
+offset it stores is the one it has while driving. It keeps the line for half a
+tick after the IDAC turns off, so the units' turn-off charge is absorbed by the
+buffer rather than by the reference, from which VCM is fed.
+
+VCM is the gate of a diode-connected NMOS at 100 nA, 0.53 to 0.65 V over the
+corners. The gated bias currents ILAT, IDET and IOTA are copies of a second
+PMOS reference, so their switching leaves the IDAC line undisturbed.
+
+Each IDAC group reaches SENSE_P through two transmission gates in series. The
+PMOS devices are 0.35 um long, because two idle 0.15 um devices in series leaked
+2.3 nA into SENSE_P at the fast corner.
+
+Latch and detector
+~~~~~~~~~~~~~~~~~~
+
+C_S is 8 MIM units of 125 fF. The latch nodes OUTL and OUTR carry about
+27.5 pF each, which sets both the attenuation (27.5 at tt, 28.0 at the slow and
+fast corners) and the regeneration time constant (1.29 to 1.35 us). Each
+inverter is auto-zeroed at its own trip point and coupled to the other through
+1.27 pF, so the stored trip points cancel the inverters' mismatch. The tail is
+16 copies of ILAT (1.6 uA). While LAT_EN is low the gates sit at VDD and the
+latch nodes at VSS, and the block draws only leakage.
+
+The detector compares INR against INL differentially and trips when INR
+exceeds INL by about 100 mV, so only a resolution in the direction the residue
+drives raises DONE. A single-ended detector had given count errors of 1.6
+counts from the common-mode step of the residue.
+
+Amplifier
+~~~~~~~~~
+
+The OTA is a recycling folded cascode (the input pair split in four with 1:3
+recycling mirrors), which doubles the slew current of a plain folded cascode
+at the same supply current and recovers from the ADC kick in time. While the
+OTA is off its output is high impedance, and AMP_XV and AMP_XO both hold X and
+OUT on VCM. Turning the OTA on at A-1 therefore starts from a settled unity-gain
+state and moves the sampled sensor node by only about 1 mV; with OUT parked at
+VSS instead, X was pulled 0.5 V and the 10 MOhm sensor node was 0.5% high when
+Cs sampled.
+
 Block ports
 ~~~~~~~~~~~
 
-Port order in each table is the subcircuit's port order. Bias currents are
+Port order in each list is the subcircuit's port order. Bias currents are
 sourced from VDD into a diode-connected NMOS inside the block that uses them,
-and are zero while their enable is low.
+and are zero while their enable is low. Each control line is followed by its
+complement where a block uses both.
 
 vinlog_bias
 
@@ -115,18 +169,24 @@ IDET               out    100 nA into the resolve detector
 IOTA               out    200 nA into the OTA
 =================  =====  ===================================================
 
-vinlog_idac: VDD, VSS, VB1, VB2, EN[4:0], EN_N[4:0], OUT. Group k carries
-1, 3, 12, 48 and 192 units for k = 0 to 4.
+vinlog_idac: VDD, VSS, VB, EN0 to EN4, EN0_N to EN4_N, OUT. Group k carries
+1, 3, 12, 48 and 192 units for k = 0 to 4, and is on while c <= 4 - k.
 
-vinlog_latch_core: VDD, VSS, ILAT, SENSE_P, SENSE_N, VCAL, the control lines
-of the latch (below) with their complements, OUTL, OUTR.
+vinlog_latch_core: VDD, VSS, ILAT, SENSE_P, SENSE_N, VCAL, LAT_EN, LAT_EN_N,
+LAT_AZ, LAT_AZ_N, LAT_ST, LAT_ST_N, LAT_SP, LAT_SP_N, LAT_SC0, LAT_SC0_N,
+LAT_SC7, LAT_SC7_N, LAT_SN0, LAT_SN0_N, LAT_SN7, LAT_SN7_N, OUTL, OUTR. The
+residue pulls OUTL down.
 
 vinlog_resolve: VDD, VSS, IDET, DET_EN, DET_EN_N, INL, INR, DONE.
 
 vinlog_ota: VDD, VSS, IOTA, OTA_EN, OTA_EN_N, INP, INN, OUT.
 
-vinlog_sccap: VDD, VSS, SENSE_P, SENSE_N, VCM, X, OUT, the amplifier
-control lines (below) with their complements.
+vinlog_sccap: VDD, VSS, SENSE_P, SENSE_N, VCM, X, OUT, AMP_XV, AMP_XV_N,
+AMP_XO, AMP_XO_N, AMP_SP, AMP_SP_N, AMP_SN, AMP_SN_N, AMP_CF[2], AMP_CF[1],
+AMP_CF[0], AMP_CF_N[2], AMP_CF_N[1], AMP_CF_N[0].
+
+vinlog_scamp: VDD, VSS, IOTA, VCM, SENSE_P, SENSE_N, OUT, OTA_EN, OTA_EN_N,
+then the vinlog_sccap lines from AMP_XV.
 
 Control lines
 ~~~~~~~~~~~~~
@@ -152,8 +212,9 @@ AMP_XV          summing node X on VCM
 AMP_XO          summing node X on OUT (OTA in unity gain)
 AMP_SP          Cs input plate on SENSE_P
 AMP_SN          Cs input plate on SENSE_N
-AMP_CF[2:0]     Cf groups of 5, 2 and 3 units on OUT; low puts their
-                output plates on VSS
+AMP_CF[2:0]     bit k puts Cf group k (5, 2 and 3 units for k = 0, 1,
+                2) on OUT, low puts its output plates on VSS; gain
+                index g raises bits g to 0
 ==============  ============================================================
 
 Sample schedule
@@ -172,7 +233,8 @@ Edge                   Action
 0 - 1 r                GBUF_PRE (the last calibration tick for the first
                        period)
 0 r                    IDAC_EN for current c, GBUF_EN, LAT_EN, LAT_AZ,
-                       LAT_ST, LAT_SP, AMP_SP, AMP_XV (AMP_XO if A = 1)
+                       LAT_ST, LAT_SP, AMP_SP (AMP_XV and AMP_XO are
+                       high while the OTA is off)
 L r                    LAT_ST low: C_S top plates sampled
 L f                    LAT_SP low: C_S released
 L+1 r                  LAT_AZ low, DET_EN, counter window opens
@@ -180,37 +242,62 @@ second gated CLK_CNT   transfer: LAT_ST, LAT_SN0, LAT_SN7 high; the count
 edge after L+1 r       starts on this edge and stops when DONE is seen
 L+2 r                  window closed, LAT_EN, DET_EN, LAT_ST, LAT_SN* low;
                        thresholds compared, gain and next current chosen
-A-1 r                  OTA_EN, AMP_XV low, AMP_XO high
+A-1 r                  OTA_EN, AMP_XV low (OTA in unity gain through
+                       AMP_XO)
 A r                    AMP_XO low: Cs top plate sampled
-A f                    AMP_SP low, IDAC_EN, GBUF_EN and GBUF_PRE low
+A f                    AMP_SP low, IDAC_EN low
+max(A+1, L+2) r        GBUF_EN and GBUF_PRE low
 M r                    M = max(A, L+2) + 1: amplify, AMP_SN and AMP_CF for
                        gain g, unless the current steps
 M+4 r                  hold, VALID high, RANGE updated
-M+8 r                  VALID, OTA_EN, AMP_SN, AMP_CF low
-M+8 to M+13            background calibration, a 5 mV and a 40 mV
-                       conversion of three ticks each
+M+8 r                  VALID, AMP_SN, AMP_CF low, AMP_XO high
+M+8 f                  OTA_EN low, AMP_XV high
+M+8 to M+15            background calibration, a 5 mV and a 40 mV
+                       conversion of four ticks each
 =====================  =====================================================
 
 ==  ====  ====  ===
 c   L     A     M
 ==  ====  ====  ===
-0   1     1     4
-1   1     1     4
-2   1     2     4
-3   4     6     7
+0   2     2     5
+1   2     2     5
+2   2     2     5
+3   6     6     9
 4   14    23    24
 ==  ====  ====  ===
 
-When the current steps, the amplify and hold ticks are skipped: OTA_EN stays
-low, VALID stays low and STEP is high until the next decision.
+L is at least 2, so every conversion has three ticks of auto-zero before its
+transfer. A latch that has just resolved must slew its 27.5 pF nodes back to
+the trip point with a starved tail, and with one tick of tracking (L = 1) a
+conversion that followed another read about four counts away from one that
+followed an idle latch. Below c = 4 the latch and Cs sample on the same edge
+(L = A), so the OTA's turn-on at A-1 kicks the sensor node a whole tick before
+either samples and never falls in the latch's regeneration tick. GBUF_EN and
+GBUF_PRE fall at max(A+1, L+2) r, after the latch has regenerated.
 
-A calibration conversion takes three ticks from t0: LAT_EN, LAT_AZ and LAT_ST
-at t0 r with the bottom plates on VCAL (all eight units for 40 mV; unit 0 on
-VCAL and units 1 to 7 on SENSE_N for 5 mV), LAT_ST low at t0+1 r, the VCAL
-switches low at t0+1 f, and the transfer and count as above from t0+2 r. The
-IDAC is off, so SENSE_P equals SENSE_N.
+When the current steps, the amplify and hold ticks are skipped, VALID stays
+low and STEP is high until the next decision. An OTA already on for Cs sampling
+(c <= 3) is parked as at M+8, but at M r and M f; at c = 4 it is never turned
+on.
 
-Calibration follows reset release: four 5 mV and four 40 mV conversions,
-averaged with two fractional bits, set the four thresholds, CAL_DONE rises and
-the first sample period starts at once. Each later period adds one conversion
-of each residue to running averages.
+A calibration conversion takes four ticks from t0, as a sample with L = 2:
+LAT_EN, LAT_AZ and LAT_ST at t0 r with the bottom plates on VCAL (all eight
+units for 40 mV; unit 0 on VCAL and units 1 to 7 on SENSE_N for 5 mV), LAT_ST
+low at t0+2 r, the VCAL switches low at t0+2 f, and the transfer and count as
+above from t0+3 r. The IDAC is off, so SENSE_P equals SENSE_N.
+
+Calibration starts on the third CLK_SEQ rising edge after RST_N rises. Four
+5 mV and four 40 mV conversions, alternating and averaged with two fractional
+bits, set the four thresholds, CAL_DONE rises 32 ticks later and the first
+sample period starts at once (0.54 sample periods after reset release).
+RANGE_INIT is held from the edge that starts the first sample. Each later
+period adds one conversion of each residue to running averages
+(acc + count - acc/4, rounded), so the thresholds follow the latch's time
+constant. Thresholds are held in 9.2 fixed point with the fractions 243, 538,
+709 and 965 out of 1024; a count above a threshold reads as the smaller
+residue.
+
+Only the clock-gate cell (sky130_fd_sc_hd__dlclkp_1) sits on the free-running
+CLK_CNT. Its enable opens at L+1 r; the transfer register and the 9-bit
+counter start on the second gated edge, so LAT_AZ has fallen first, and a count
+ends two gated edges after DONE.

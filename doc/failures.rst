@@ -43,3 +43,52 @@ With the group switches at L = 0.15 um, two idle PMOS switches in series leaked
 0.5 nA for all idle groups. The middle node rose to within 0.1 V of VDD, so
 the second device was barely reverse-biased. At L = 0.35 um the same pair
 leaks 2.7 pA.
+
+OTA output parked at VSS kicked the sensor node
+-----------------------------------------------
+
+With the OTA output held at VSS while off, closing AMP_XO at A-1 pulled the
+summing node from 0.6 to 0.1 V. Through Cs this pulled the 10 MOhm sensor node
+down by 94 mV, and the IDAC, a current source, integrated the dip, so the node
+was 0.5% high when Cs sampled a tick later (tt). The OTA output is now high
+impedance while off, and AMP_XV and AMP_XO together hold X and OUT on VCM
+between samples, so the OTA starts from a settled unity-gain state.
+
+VCM dragged by the IDAC turn-off
+--------------------------------
+
+At 10 kOhm the output read 0.494 V for a drop of 0.257 V at gain 2.0 (3.9%
+low, tt). When the IDAC turned off, the gate line went back onto the reference
+in the same instant, so the units' turn-off charge moved the reference by tens
+of millivolts, and VCM, fed by a copy of the reference, fell by 25 mV and
+recovered with the line's time constant of about 35 us. The amplifier output
+carries (1 + G) times the change of VCM between sampling and the end of the
+hold. The gate-line buffer now keeps the line for half a tick after the IDAC
+turns off.
+
+Latch memory of the previous conversion
+---------------------------------------
+
+With one tick of tracking (L = 1) and back-to-back calibration conversions, a
+14.1 mV residue read 2.0 counts below the interpolation between the 5 and
+40 mV counts (tt, whole circuit), against 0.15 counts for isolated conversions
+in the latch bench. The 5 mV residue seen at the latch was 11% below an eighth
+of the 40 mV one when the conversion followed another, and 4% below when it
+followed an idle latch. A latch that has just resolved must slew its 27.5 pF
+nodes back to the trip point with its starved tail, and two ticks of auto-zero
+left part of the last decision behind: in the latch bench, back-to-back
+conversions moved the 5 mV time by 132 ns (4 counts). Every conversion now
+tracks for two ticks (L = 2, calibration conversions of four ticks), and the
+same bench moved by 10 ns.
+
+Time reversal in the co-simulation
+----------------------------------
+
+A ranging run at 10 kOhm stopped on "time reversal in Icarus Shim VPI". When
+the controller's output changed inside an accepted analog step, d_cosim cut the
+next step back to 0.33 ns after the change; that shorter step then failed, and
+the solver retried at a time that Icarus had already passed. With an output
+delay of 10 ns the same happened during calibration. The model's output delay
+is now 100 ns, so an output inside an accepted step is handed over with the
+rest of its delay and the step is not cut back. The outputs follow their clock
+edge by 100 ns, a constant that calibration removes from the counts.

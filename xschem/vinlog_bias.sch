@@ -243,10 +243,10 @@ C {lab_pin.sym} 970 280 0 1 {name=l170 lab=VB}
 C {lab_pin.sym} 930 250 0 0 {name=l171 lab=GBUF_EN_N}
 C {lab_pin.sym} 970 220 0 1 {name=l172 lab=bout}
 C {lab_pin.sym} 970 250 0 1 {name=l173 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=CAZ model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=CAZ model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 420 0 0 {name=l174 lab=azn}
 C {lab_pin.sym} 800 480 0 0 {name=l175 lab=VB}
-T {2 pF keeps switch charge under 0.1 mV} 840 440 0 0 0.2 0.2 {}
+T {4 pF, so switch charge and leakage move VB by little} 840 440 0 0 0.2 0.2 {}
 C {capa.sym} 1200 300 0 0 {name=CWIB m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 270 0 0 {name=l176 lab=IBIAS}
 C {lab_pin.sym} 1200 330 0 0 {name=l177 lab=VSS}

@@ -80,12 +80,6 @@ C {lab_pin.sym} -820 750 0 0 {name=l42 lab=OTA_EN}
 C {lab_pin.sym} -780 780 0 1 {name=l43 lab=VBP2}
 C {lab_pin.sym} -780 750 0 1 {name=l44 lab=VDD}
 T {minimum} -740 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 900 0 0 {name=ME5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -780 870 0 1 {name=l45 lab=OUT}
-C {lab_pin.sym} -820 900 0 0 {name=l46 lab=OTA_EN_N}
-C {lab_pin.sym} -780 930 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} -780 900 0 1 {name=l48 lab=VSS}
-T {parks OUT at VSS while off} -740 890 0 0 0.2 0.2 {}
 T {recycling folded cascode, PMOS inputs at VCM} 0 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=MT L=1 W=1 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -880 0 1 {name=l49 lab=VDD}

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Average power at 10 kOhm: supply charge of the active ticks of one sample period,
+from a transistor run of vinlog_analog driven by the controller's own lines, plus
+the settled idle current over the other ticks, plus the controller's power from its
+synthesised netlist with simulated activity."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A', 'libs.ref', 'sky130_fd_sc_hd')
+NAMES = ['IDAC_EN4', 'IDAC_EN3', 'IDAC_EN2', 'IDAC_EN1', 'IDAC_EN0', 'GBUF_PRE', 'GBUF_EN',
+         'LAT_EN', 'LAT_AZ', 'LAT_ST', 'LAT_SP', 'LAT_SC0', 'LAT_SC7', 'LAT_SN0', 'LAT_SN7',
+         'DET_EN', 'OTA_EN', 'AMP_XV', 'AMP_XO', 'AMP_SP', 'AMP_SN', 'AMP_CF2', 'AMP_CF1',
+         'AMP_CF0', 'RANGE3', 'RANGE2', 'RANGE1', 'RANGE0', 'VALID', 'STEP', 'CAL_DONE']
+ROW = re.compile(r'^lines (\d+(?:\.\d+)?) ([01]{31})$')
+TICK = 1.0 / 76800
+TICKS = 64
+ACTIVE_TICKS = 25
+EDGE = 1e-9
+T0 = 20e-6
+
+
+class PowerError(Exception):
+    pass
+
+
+def read_lines(text):
+    """Last value of each time, as (seconds, bits) with bit 0 the first name."""
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith('lines '):
+            continue
+        match = ROW.match(line.strip())
+        if not match:
+            raise PowerError(f'cannot read {line.strip()!r}')
+        rows[float(match.group(1)) * 1e-9] = match.group(2)
+    if not rows or 0.0 not in rows:
+        raise PowerError('no line record from time 0')
+    times = sorted(rows)
+    if times[-1] >= TICKS * TICK:
+        raise PowerError('line record longer than a sample period')
+    return [(time, rows[time]) for time in times]
+
+
+def pwl(rows, bit, vdd):
+    """Points of one line, each change ramped over EDGE."""
+    level = rows[0][1][bit] == '1'
+    points = [(0.0, level)]
+    for time, bits in rows[1:]:
+        new = bits[bit] == '1'
+        if new != level:
+            points.append((T0 + time, level))
+            points.append((T0 + time + EDGE, new))
+            level = new
+    text = ' '.join(f'{time:.10g} {vdd if on else 0}' for time, on in points)
+    return f'pwl({text})'
+
+
+def deck(rows, vdd):
+    lines = ['vinlog power: one sample period at 10 kOhm from the controller\'s lines',
+             f'.include {os.environ["SIGNOFF_HEADER"]}',
+             f'.include {os.environ["SIGNOFF_NETLIST"]}',
+             f'.include {ROOT}/spice/vinlog_scamp.spice',
+             f'.include {ROOT}/spice/vinlog_analog.spice',
+             'vdd vdd 0 {vdd}',
+             'ibias ibp 0 100n', 'ribias ibp 0 10g', 'rib ibp ib 100', 'cib ib 0 2p',
+             'vcal vcalp 0 1.1', 'rcal vcalp vcal 50',
+             'rsens sp sbot 10k', 'csens sp sbot 2p', 'rret sbot 0 1', 'rkel sbot sn 10',
+             'cload vout 0 5p', 'sadc vout adc valid_c 0 adcsw', 'sdis adc 0 0 valid_c dissw', 'cadc adc 0 10p',
+             '.model adcsw sw vt={vdd/2} vh=0 ron=2k roff=1e15',
+             '.model dissw sw vt={-vdd/2} vh=0 ron=1k roff=1e15',
+             'vclk clk 0 0', 'vrst rst 0 0', 'vri2 ri2 0 0', 'vri1 ri1 0 0', 'vri0 ri0 0 0',
+             'cdone done_c 0 5f']
+    for bit, name in enumerate(NAMES):
+        lines.append(f'v{name.lower()} {name.lower()}_c 0 {pwl(rows, bit, vdd)}')
+    ports = ('vdd 0 ib vcal sp sn vout clk rst ri2 ri1 ri0 range3 range2 range1 range0 valid step '
+             'cal_done clk_c rst_c ri2_c ri1_c ri0_c done_c ' + ' '.join(f'{n.lower()}_c' for n in NAMES))
+    lines.append(f'xa {ports} vinlog_analog')
+    for pin in ('range3', 'range2', 'range1', 'range0', 'valid', 'step', 'cal_done'):
+        lines.append(f'c{pin} {pin} 0 5p')
+    active_end = T0 + ACTIVE_TICKS * TICK
+    lines += ['.option klu reltol=1e-4 gmin=1e-15', '.control', 'set num_threads=1', 'save i(vdd)',
+              f'tran 0.5u {active_end + 4 * TICK:.9g}',
+              f'meas tran q_active integ i(vdd) from={T0:.9g} to={active_end:.9g}',
+              f'meas tran i_idle avg i(vdd) from={active_end + 2 * TICK:.9g} to={active_end + 4 * TICK:.9g}',
+              '.endc', '.end']
+    return '\n'.join(lines) + '\n'
+
+
+def measure(log):
+    values = {}
+    for name in ('q_active', 'i_idle'):
+        match = re.search(rf'^{name}\s*=\s*(\S+)', log, re.M)
+        if not match:
+            raise PowerError(f'ngspice printed no {name}')
+        values[name] = float(match.group(1))
+    return values
+
+
+def logic_power(text):
+    match = re.search(r'^logic_power_uw = (\S+)$', text, re.M)
+    if not match:
+        raise PowerError('the logic power report gave no logic_power_uw')
+    value = float(match.group(1))
+    if not math.isfinite(value) or value <= 0:
+        raise PowerError(f'logic power out of range: {value}')
+    return value
+
+
+def total(q_active, i_idle, logic_uw, vdd):
+    """Supply currents are negative into the chip's VDD source, so they are negated."""
+    charge = -q_active + -i_idle * (TICKS - ACTIVE_TICKS) * TICK
+    if charge <= 0:
+        raise PowerError(f'supply charge of a period is not positive: {charge}')
+    analog_uw = vdd * charge / (TICKS * TICK) * 1e6
+    return analog_uw, analog_uw + logic_uw
+
+
+def run(command, cwd, log):
+    with open(log, 'w') as handle:
+        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise PowerError(f'{" ".join(command)} exited with {result.returncode}; see {log}')
+    return text
+
+
+def main():
+    folder = os.environ.get('SIGNOFF_DIR')
+    if not folder:
+        print('power: SIGNOFF_DIR is not set', file=sys.stderr)
+        return 1
+    vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
+    try:
+        run(['iverilog', '-g2012', '-DFUNCTIONAL', '-DUNIT_DELAY=#1', '-s', 'vinlog_ctrl_lines_tb',
+             '-o', os.path.join(folder, 'lines.vvp'),
+             os.path.join(KIT, 'verilog', 'primitives.v'), os.path.join(KIT, 'verilog', 'sky130_fd_sc_hd.v'),
+             'rtl/vinlog_ctrl.sv', 'tb/vinlog_sensor_model.sv', 'tb/vinlog_ctrl_lines_tb.sv'],
+            ROOT, os.path.join(folder, 'lines_build.log'))
+        record = run(['vvp', '-n', os.path.join(folder, 'lines.vvp')], ROOT, os.path.join(folder, 'lines.log'))
+        if not re.search(r'^model_errors = 0$', record, re.M):
+            raise PowerError('the controller run reported model errors')
+        rows = read_lines(record)
+        with open(os.path.join(folder, 'power.sp'), 'w') as handle:
+            handle.write(deck(rows, vdd).replace('{vdd}', f'{vdd}').replace('{vdd/2}', f'{vdd / 2}')
+                         .replace('{-vdd/2}', f'{-vdd / 2}'))
+        log = run(['ngspice', '-b', 'power.sp'], folder, os.path.join(folder, 'power.log'))
+        if re.search(r'^Error', log, re.M):
+            raise PowerError('ngspice reported an error; see power.log')
+        values = measure(log)
+        logic = logic_power(run(['make', '-s', 'logic-power'], ROOT, os.path.join(folder, 'logic.log')))
+        analog_uw, power_uw = total(values['q_active'], values['i_idle'], logic, vdd)
+    except PowerError as error:
+        print(f'power: {error}', file=sys.stderr)
+        return 1
+    print(f'idle_ua = {-values["i_idle"] * 1e6:.6g}')
+    print(f'active_pc = {-values["q_active"] * 1e12:.6g}')
+    print(f'analog_uw = {analog_uw:.6g}')
+    print(f'logic_uw = {logic:.6g}')
+    print(f'power_uw = {power_uw:.6g}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Figures of the sensor-node transients written by benches/settle.sp."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+BAND = 5e-4
+SCHEDULE_KEYS = ("tick", "t0", "sample", "latch")
+
+
+class SettleError(Exception):
+    pass
+
+
+def read_schedule(path):
+    if not os.path.isfile(path):
+        raise SettleError(f"missing file: {path}")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            try:
+                if len(words) != 2:
+                    raise ValueError
+                values[words[0]] = float(words[1])
+            except ValueError as error:
+                raise SettleError(f"{path}: cannot read line {line.strip()!r}") from error
+    missing = [key for key in SCHEDULE_KEYS if key not in values]
+    if missing:
+        raise SettleError(f"{path}: no value for {', '.join(missing)}")
+    if values["tick"] <= 0 or values["sample"] <= values["latch"]:
+        raise SettleError(f"{path}: schedule out of order: {values}")
+    return values
+
+
+def read_wave(path):
+    if not os.path.isfile(path):
+        raise SettleError(f"missing file: {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SettleError(f"unreadable file {path}: {error}") from error
+    if data.shape[0] < 3 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise SettleError(f"{path}: expected two finite columns, got {data.shape}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SettleError(f"{path}: time must rise")
+    return data[:, 0], data[:, 1]
+
+
+def value_at(time, wave, when):
+    if not time[0] <= when <= time[-1]:
+        raise SettleError(f"time {when:g} outside the run ({time[0]:g} to {time[-1]:g})")
+    return float(np.interp(when, time, wave))
+
+
+def settle_time(time, wave, start, end, final):
+    """Time from start until the wave last leaves the band around final before end."""
+    if final == 0:
+        raise SettleError("a settled value of zero has no relative band")
+    if not start < end <= time[-1]:
+        raise SettleError(f"window {start:g} to {end:g} outside the run")
+    inside = (time >= start) & (time <= end)
+    error = np.abs(wave[inside] - final) > BAND * abs(final)
+    if not error.any():
+        return 0.0
+    times = time[inside]
+    last = int(np.nonzero(error)[0][-1])
+    if last == len(times) - 1:
+        raise SettleError(f"the wave is outside the band at {end:g}")
+    return float(times[last + 1] - start)
+
+
+def figures(folder):
+    schedule = read_schedule(os.path.join(folder, "settle_schedule.txt"))
+    tick, t0 = schedule["tick"], schedule["t0"]
+
+    time, wave = read_wave(os.path.join(folder, "settle_c4.txt"))
+    final = value_at(time, wave, time[-1] - 70e-6)
+    sample_time = t0 + schedule["sample"] * tick
+    settle = settle_time(time, wave, t0, sample_time, final)
+    sample = value_at(time, wave, sample_time)
+
+    time0, wave0 = read_wave(os.path.join(folder, "settle_c0.txt"))
+    final0 = value_at(time0, wave0, time0[-1] - 70e-6)
+    turn_on = value_at(time0, wave0, t0 + tick)
+    return {
+        "settle_us": settle * 1e6,
+        "sample_err_pct": (sample / final - 1) * 100,
+        "turnon_err_pct": (turn_on / final0 - 1) * 100,
+        "drop_10k_v": final0,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        values = figures(folder)
+    except SettleError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"settle: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import logcal  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+class Interpolation(unittest.TestCase):
+    def test_end_points(self):
+        self.assertAlmostEqual(logcal.interpolated(150, 60, 1.1 / 8, 1.1), 150)
+        self.assertAlmostEqual(logcal.interpolated(150, 60, 1.1, 1.1), 60)
+
+    def test_geometric_middle(self):
+        middle = 1.1 / 8 * math.sqrt(8)
+        self.assertAlmostEqual(logcal.interpolated(150, 60, middle, 1.1), 105)
+
+    def test_swapped_counts_fail(self):
+        with self.assertRaises(logcal.LogcalError):
+            logcal.interpolated(60, 150, 0.4, 1.1)
+
+
+class Figures(unittest.TestCase):
+    def test_ideal(self):
+        result = logcal.figures(case("logcal_ideal.log"))
+        self.assertAlmostEqual(result["c5_count"], 150)
+        self.assertAlmostEqual(result["c40_count"], 60)
+        expected = 150 - 90 * math.log(0.38775 / 0.1375) / math.log(8)
+        self.assertAlmostEqual(result["count_err"], 105 - expected, places=6)
+        self.assertAlmostEqual(result["counts_per_efold"], 90 / math.log(8))
+        self.assertAlmostEqual(result["bg_count_diff"], -2)
+
+    def test_worst_in_either_order(self):
+        self.assertAlmostEqual(logcal.figures(case("logcal_background_low5.log"))["bg_count_diff"], -3)
+        self.assertAlmostEqual(logcal.figures(case("logcal_background_low40.log"))["bg_count_diff"], -3)
+        self.assertEqual(logcal.worst([1, -3]), -3)
+        self.assertEqual(logcal.worst([-3, 1]), -3)
+
+    def test_garbled(self):
+        with self.assertRaises(logcal.LogcalError):
+            logcal.figures(case("logcal_garbled.log"))
+
+    def test_missing_drop(self):
+        with self.assertRaises(logcal.LogcalError):
+            logcal.figures(case("logcal_missing_drop.log"))
+
+    def test_short_calibration(self):
+        with self.assertRaises(logcal.LogcalError):
+            logcal.figures(case("logcal_short_calibration.log"))
+
+    def test_empty(self):
+        with self.assertRaises(logcal.LogcalError):
+            logcal.figures("")
+
+
+if __name__ == "__main__":
+    unittest.main()

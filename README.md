@@ -1,0 +1,102 @@
+# vinlog
+
+vinlog is a resistance-to-digital front end in SKY130 1.8 V devices. It
+measures a resistive gas or pressure sensor of 10 kOhm to 10 MOhm at 1.2 kS/s
+and hands a microcontroller a sub-range code (RANGE) and a scaled voltage
+(VOUT, 0.4 to 1.2 V) for its own ADC; the microcontroller recovers the sensor
+as R = VOUT / (G(g) I(c)). A cascoded PMOS current DAC excites the sensor with
+one of five currents (25.6, 6.4, 1.6, 0.4 and 0.1 uA), a metastability latch
+reads the logarithm of the drop to pick one of 15 sub-ranges in one sample, and
+a switched-capacitor amplifier scales the drop by 2.0, 1.43 or 1.0. It works
+from 1.62 to 1.98 V and from -40 to 85 C.
+
+The architecture follows Choi, Gu, Blaauw and Sylvester, "Wide Input Range
+1.7 uW 1.2kS/s Resistive Sensor Interface Circuit with 1 cycle/sample
+Logarithmic Sub-Ranging". The design reference is doc/design.rst.
+
+```
+             VDD                                  IBIAS  VCAL
+              |                                     |      |
+      +-------+--------+        +------------+      |      |
+      | vinlog_idac    |<--VB---| vinlog_bias|<-----+      |
+      | 256 x 100 nA   |        | VB buffer, |--VCM----+   |
+      +-------+--------+        | VCM, bias  |--ILAT-+ |   |
+              |                 +------------+  IOTA | |   |
+   SENSE_P ---+-----------------------+---------+    | |   |
+      |       |                       |         |    | |   |
+   sensor   +-v-----------------+   +-v---------v----v-v-+ |
+      |     | vinlog_latch_core |<--+ vinlog_scamp        |-+--> VOUT
+   SENSE_N--+ C_S, 27.5 pF      |   | OTA + Cs/Cf, G = 2, |
+            | nodes, AZ latch   |   | 1.43, 1.0           |
+            +--------+----------+   +----------^----------+
+                     | OUTL/OUTR               |
+            +--------v----------+              |
+            | vinlog_resolve    |--DONE--+     |
+            +-------------------+        |     |
+                                   +-----v-----+-------+
+   CLK_SEQ, RST_N, RANGE_INIT ---->| vinlog_ctrl       |--> RANGE, VALID,
+   CLK_CNT --> clock gate -------->| sequencer, count, |    STEP, CAL_DONE
+                                   | calibration       |
+                                   +-------------------+
+        every control line reaches the switches through sky130_fd_sc_hd cells
+```
+
+## Results
+
+Figures from `signoff run signoff/vinlog.toml`, on the schematic netlists
+(xschem leaf cells with junction areas and estimated wire loads, under the
+SPICE levels in spice/); nothing is drawn or extracted yet. The controller
+runs as RTL in ngspice's d_cosim during the whole-circuit benches.
+
+RESULTS_TABLE
+
+The rows still open, with their reasons, are listed in signoff/pending, which
+CI prints after every run.
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this machine, which
+judges every row of the specification over the corners. Its last line is the
+verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failing item stands in signoff/pending. Besides it: ngspice 45 with XSPICE
+d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA and OpenROAD with its flow
+scripts, the sky130A kit under PDK_ROOT (sky130_fd_pr and sky130_fd_sc_hd), GNU
+make and Python 3 with NumPy.
+
+## Running
+
+On a fresh clone:
+
+    python3 -m pip install -r requirements.txt
+    make test
+
+`make test` builds the netlists, the controller's co-simulation model and its
+synthesised netlist, runs the unit tests of the project's own measurements,
+then `signoff run` on every configuration in signoff/, and prints
+signoff/pending. `.ci/run` does the same on a CI machine, installing what it
+needs first. It took CI_MINUTES on 8 cores.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make demo R=320k` | one conversion of a sensor (10 kOhm to 10 MOhm) at tt with the whole circuit; prints RANGE, VOUT and the recovered resistance |
+| `make bench-NAME CORNER=tt` | one bench at one corner (ranging, tracking, logcal, latch_offset, settle, amp, amp_loop, idac, power) |
+| `make ctrl-tb`, `make ctrl-reset` | the controller's testbench and reset test in Icarus |
+| `make logic-power` | the controller's power from its synthesised netlist with simulated activity |
+| `make ctrl-flow` | the controller through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make netlists` | the xschem leaf cells as SPICE |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells: vinlog_bias, vinlog_idac (with vinlog_idac_unit), vinlog_latch_core, vinlog_resolve, vinlog_ota, vinlog_sccap |
+| spice/ | vinlog_scamp, vinlog_analog, vinlog (with the controller), vinlog_ctrl_xspice |
+| rtl/ | vinlog_ctrl.sv, the controller |
+| benches/ | ngspice decks, their post-processing and the power sum |
+| tb/ | the controller's testbenches |
+| syn/ | synthesis, logic power and flow scripts |
+| signoff/ | the configuration, the project's copy of the locked limits, the open list |
+| tests/ | unit tests of the measurements, their cases, planted faults |
+| doc/ | design reference, design review, design failures, CPU times |
