@@ -82,5 +82,6 @@ foreach g 0 1 2
   wrdata amp_wave_$g v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
   destroy all
 end
+rusage
 .endc
 .end

@@ -71,5 +71,6 @@ foreach g 0 1 2
   wrdata loopi_$g i(vprobe) v(inn)
   destroy all
 end
+rusage
 .endc
 .end

@@ -56,5 +56,6 @@ let err_1u6_pct = (i1u6/(16*ib) - 1)*100
 let err_6u4_pct = (i6u4/(64*ib) - 1)*100
 let err_25u6_pct = (i25u6/(256*ib) - 1)*100
 print err_0u1_pct err_0u4_pct err_1u6_pct err_6u4_pct err_25u6_pct
+rusage
 .endc
 .end

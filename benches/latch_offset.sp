@@ -89,5 +89,6 @@ repeat 10
   end
   let step = step + 1
 end
+rusage
 .endc
 .end

@@ -53,12 +53,27 @@ R14     serious   256 units turned on together    auto-zeroed buffer drives    s
                   later
 R15     serious   two background conversions in   each background conversion   logcal compares background and
                   two ticks cut auto-zero or      gets its own auto-zero,      start-up counts of the same residue
-                  regeneration short, and the     sample, transfer and
-                  running averages drift from     regeneration ticks (six
+                  regeneration short, and the     sample, transfer and         (background_counts)
+                  running averages drift from     regeneration ticks (eight
                   the start-up values             ticks in all)
+R16     serious   a conversion right after        every conversion tracks for  logcal (cal_residue and
+                  another starts from a resolved  two ticks (L >= 2, four-     background_counts) at every corner
+                  latch; one tick of auto-zero    tick calibration
+                  leaves four counts of memory    conversions)
+R17     serious   the OTA output parked at VSS    AMP_XV and AMP_XO hold X     settle prints sample_err_pct, the
+                  pulls X 0.5 V when AMP_XO       and OUT on VCM while the     10 MOhm drop when Cs samples
+                  closes at A-1; the 10 MOhm      OTA is off
+                  node is 0.5% high at A
+R18     serious   the IDAC's turn-off charge      the buffer keeps the line    ranging at 10 kOhm, VOUT against
+                  lands on the reference and      until max(A+1, L+2), after   G times the sampled drop (r_ohm)
+                  drags VCM 25 mV; VOUT reads     the latch has regenerated
+                  3.9% low at 10 kOhm
 ======  ========  ==============================  ===========================  ==================================
 
-R14 was shown on the schematic: with the gate line held only by the reference
-diode, the line fell from 0.696 to 0.656 V at turn-on and the drop one tick
-later was 20% high (tt). R15 follows from the schedule alone; the 2-tick slot
-leaves the second conversion no separate auto-zero tick.
+R14 and R15 came from the second reading of the plan. R14 was shown on the
+schematic: with the gate line held only by the reference diode, the line fell
+from 0.696 to 0.656 V at turn-on and the drop one tick later was 20% high (tt).
+R15 follows from the schedule alone, because the 2-tick slot leaves the second
+conversion no auto-zero tick of its own. R16 to R18 were found on the
+schematic in whole-circuit runs at tt; each changed the schedule, and the
+schedule as changed is the one in the design reference.
