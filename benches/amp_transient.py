@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import bench_files
+
 GAIN = {0: 10 / 5, 1: 10 / 7, 2: 10 / 10}
 KICK_WAIT = 25e-6
 GUARD = 2e-9
@@ -17,23 +19,7 @@ class TransientError(Exception):
 
 
 def read_schedule(path):
-    if not os.path.isfile(path):
-        raise TransientError(f"missing file: {path}")
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise TransientError(f"{path}: cannot read line {line.strip()!r}")
-            try:
-                values[words[0]] = float(words[1])
-            except ValueError as error:
-                raise TransientError(f"{path}: cannot read line {line.strip()!r}") from error
-    missing = [key for key in SCHEDULE_KEYS if key not in values]
-    if missing:
-        raise TransientError(f"{path}: no value for {', '.join(missing)}")
+    values = bench_files.read_keys(path, SCHEDULE_KEYS, TransientError)
     if values["tick"] <= 0 or not values["m"] > values["a"] >= 1:
         raise TransientError(f"{path}: schedule out of order: {values}")
     return values
@@ -61,9 +47,7 @@ def read_wave(path):
 
 
 def value_at(time, signal, when):
-    if not time[0] <= when <= time[-1]:
-        raise TransientError(f"no sample at {when:.4g} s (run covers {time[0]:.4g} to {time[-1]:.4g} s)")
-    return float(np.interp(when, time, signal))
+    return bench_files.value_at(time, signal, when, TransientError)
 
 
 def mean_over(time, signal, start, stop):

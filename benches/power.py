@@ -137,7 +137,7 @@ def main():
         return 1
     vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
     try:
-        run(['iverilog', '-g2012', '-DFUNCTIONAL', '-DUNIT_DELAY=#1', '-s', 'vinlog_ctrl_lines_tb',
+        run(['iverilog', '-g2012', '-Itb', '-DFUNCTIONAL', '-DUNIT_DELAY=#1', '-s', 'vinlog_ctrl_lines_tb',
              '-o', os.path.join(folder, 'lines.vvp'),
              os.path.join(KIT, 'verilog', 'primitives.v'), os.path.join(KIT, 'verilog', 'sky130_fd_sc_hd.v'),
              'rtl/vinlog_ctrl.sv', 'tb/vinlog_sensor_model.sv', 'tb/vinlog_ctrl_lines_tb.sv'],

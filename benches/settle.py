@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+import bench_files
+
 BAND = 5e-4
 SCHEDULE_KEYS = ("tick", "t0", "sample", "latch")
 
@@ -16,23 +18,7 @@ class SettleError(Exception):
 
 
 def read_schedule(path):
-    if not os.path.isfile(path):
-        raise SettleError(f"missing file: {path}")
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            try:
-                if len(words) != 2:
-                    raise ValueError
-                values[words[0]] = float(words[1])
-            except ValueError as error:
-                raise SettleError(f"{path}: cannot read line {line.strip()!r}") from error
-    missing = [key for key in SCHEDULE_KEYS if key not in values]
-    if missing:
-        raise SettleError(f"{path}: no value for {', '.join(missing)}")
+    values = bench_files.read_keys(path, SCHEDULE_KEYS, SettleError)
     if values["tick"] <= 0 or values["sample"] <= values["latch"]:
         raise SettleError(f"{path}: schedule out of order: {values}")
     return values
@@ -53,9 +39,7 @@ def read_wave(path):
 
 
 def value_at(time, wave, when):
-    if not time[0] <= when <= time[-1]:
-        raise SettleError(f"time {when:g} outside the run ({time[0]:g} to {time[-1]:g})")
-    return float(np.interp(when, time, wave))
+    return bench_files.value_at(time, wave, when, SettleError)
 
 
 def settle_time(time, wave, start, end, final):

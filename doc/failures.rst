@@ -92,3 +92,67 @@ delay of 10 ns the same happened during calibration. The model's output delay
 is now 100 ns, so an output inside an accepted step is handed over with the
 rest of its delay and the step is not cut back. The outputs follow their clock
 edge by 100 ns, a constant that calibration removes from the counts.
+
+Latch and detector
+------------------
+
+- ngspice's default reltol of 1e-3 moved the resolve times by about 40 ns and
+  the 14.1 mV count error by about a count, because regeneration amplifies
+  truncation error. The latch bench runs at 1e-5, which agrees with 1e-6; the
+  whole-circuit calibration bench at 1e-4 gave the same count error as 1e-5.
+- A 0.6 uA tail limited how fast OUTL could fall, so 40 mV lay outside the
+  linear range and the interpolation error was about 5 counts. The tail is 16
+  copies of ILAT.
+- A 2/4 um transfer switch drew channel charge from OUTL and put about 0.4 mV
+  of residue offset into every transfer. It is now made of 0.42 um devices.
+- With 1 to 2 um PMOS devices the auto-zero had not settled, and OUTL moved 4 to
+  13 mV between sampling and transfer. The PMOS devices are 6 um wide.
+- A single-ended starved-inverter detector gave count errors of 1.6 to 1.7
+  counts from the common-mode step of the residue. The detector is now
+  differential.
+- Unequal detector input devices kicked OUTL 1.5 mV more than OUTR when
+  DET_EN switched the detector on. The input devices are equal and the skew
+  sits in the mirror.
+- The detector output rose at DET_EN before IDET had settled, so DONE came
+  within 0.12 us. That node is now held low while the detector is disabled.
+- A single W = 12 um tail against a diode of another size gave another mirror
+  ratio, moving tau from 1.73 to 1.33 us. The tail is built from units of the
+  diode's size.
+
+Amplifier
+---------
+
+- A plain folded cascode slewed at only 0.4 to 0.5 uA within the 3 uA budget,
+  and the error 25 us after the ADC connected was 0.5 to 2.2%. The recycling
+  folded cascode slews at about 2.5 uA with twice the gm.
+- Large mirror units (0.75 pF on a 50 nA tail reference) took about 7 us to
+  bias, so X was sampled 57 mV low and VOUT was 23% high. Shorter and fewer
+  units let X settle in about 5.5 us.
+- Width ratios did not scale in the kit's models (a W = 8 PMOS against W = 1
+  gave 0.5 uA for 1.6 uA). All ratios are made of identical units.
+- With regular-Vt cascodes the fold nodes sat at 0.075 V and the gain was
+  26 dB. Low-Vt NMOS cascodes put them at 0.15 to 0.17 V.
+- Regular-Vt transmission gates reached 3.1 MOhm at 0.8 V at the slow corner,
+  so Cs did not reach SENSE_P in time. The gates on AMP_SP and on the Cf output
+  switches are low-Vt.
+- ngspice's default gmin leaked about 1.2 pA into the
+  floating summing node and drooped VOUT. The benches set gmin to 1e-15.
+- Low-Vt switches on X leaked when hot (0.011% of drift at the fast corner), so
+  the switches on X are minimum regular-Vt devices.
+- DIBL at 1.98 V raised the amplifier current to 3.08 uA. A 25-unit tail and a
+  longer device on the NMOS cascode line bring it to 2.94 uA.
+
+Controller
+----------
+
+- Icarus had consumed gated-clock edges inside analog steps that the solver
+  then retried, which voided runs on "time reversal". A toggle on the gated
+  clock, bridged to an analog node, makes every rising gated edge an analog
+  time point.
+- OpenSTA gives top-level ports no driver, so the CLK_CNT pin charge (0.43 uW)
+  was missing from the logic power. The power script adds C V^2 f for each
+  input net.
+- LAT_ST and LAT_SN7 were the OR of a transfer term and a sequencer term that
+  switched on the same edge at back-to-back conversions. A falling-edge
+  register now takes over half a tick earlier; this rests on construction, as
+  no zero- or unit-delay simulation shows such a hazard.

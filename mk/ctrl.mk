@@ -5,7 +5,7 @@ PDK ?= sky130A
 CTRL_KIT := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 CTRL_KIT_MODELS := $(CTRL_KIT)/verilog/primitives.v $(CTRL_KIT)/verilog/sky130_fd_sc_hd.v
 CTRL_LIBERTY := $(CTRL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-CTRL_IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+CTRL_IVERILOG := iverilog -g2012 -Itb -DFUNCTIONAL -DUNIT_DELAY=\#1
 CTRL_HARNESS := tb/vinlog_sensor_model.sv tb/vinlog_ctrl_harness.sv
 CTRL_NETLIST := $(BUILD)/ctrl/vinlog_ctrl_syn.v
 

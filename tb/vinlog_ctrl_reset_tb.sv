@@ -28,35 +28,7 @@ module vinlog_ctrl_reset_tb;
     end
   end
 
-  vinlog_ctrl dut (
-      .CLK_SEQ   (CLK_SEQ),
-      .CLK_CNT   (CLK_CNT),
-      .RST_N     (RST_N),
-      .RANGE_INIT(RANGE_INIT),
-      .DONE      (DONE),
-      .IDAC_EN   (outputs[30:26]),
-      .GBUF_PRE  (outputs[25]),
-      .GBUF_EN   (outputs[24]),
-      .LAT_EN    (outputs[23]),
-      .LAT_AZ    (outputs[22]),
-      .LAT_ST    (outputs[21]),
-      .LAT_SP    (outputs[20]),
-      .LAT_SC0   (outputs[19]),
-      .LAT_SC7   (outputs[18]),
-      .LAT_SN0   (outputs[17]),
-      .LAT_SN7   (outputs[16]),
-      .DET_EN    (outputs[15]),
-      .OTA_EN    (outputs[14]),
-      .AMP_XV    (outputs[13]),
-      .AMP_XO    (outputs[12]),
-      .AMP_SP    (outputs[11]),
-      .AMP_SN    (outputs[10]),
-      .AMP_CF    (outputs[9:7]),
-      .RANGE     (outputs[6:3]),
-      .VALID     (outputs[2]),
-      .STEP      (outputs[1]),
-      .CAL_DONE  (outputs[0])
-  );
+  `include "vinlog_ctrl_dut.svh"
 
   vinlog_sensor_model model (
       .lines(outputs[30:7]),
