@@ -71,7 +71,7 @@ ccal_done cal 0 5p
 .control
 set num_threads=1
 save v(sp) v(sn) v(vcal) v(cal) v(xdut.xana.lat_st)
-tran 0.2u $&tstop
+tran 1u $&tstop
 meas tran tcal when v(cal)=$&half rise=1
 meas tran tl when v(xdut.xana.lat_st)=$&half fall=1 from=$&tcal
 let drop = v(sp) - v(sn)

@@ -83,7 +83,7 @@ def main(argv=None):
     try:
         if not args.skip_flow:
             work.mkdir(parents=True, exist_ok=True)
-            env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+            env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "4"))
             with open(work / "flow.log", "w") as log:
                 run = subprocess.run(
                     ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'syn' / 'flow' / 'config.mk'}",

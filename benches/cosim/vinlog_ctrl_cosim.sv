@@ -51,7 +51,7 @@ module vinlog_ctrl_cosim (
   // sample, 2 a 5 mV and 3 a 40 mV calibration; count 511 is a count that never stopped
   always @(posedge din[6])
     if (u_core.rst_n && u_core.window_end && u_core.kind != 2'd0)
-      $display("vinlog_conversion kind=%0d count=%0d time_ns=%0t", u_core.kind,
+      $display("vinlog_conversion kind=%0d count=%0d time_ns=%0d", u_core.kind,
                u_core.count_read, $time);
 
 endmodule

@@ -5,8 +5,8 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(CTRL_ROOT)/rtl/vinlog_ctrl.sv
 export SDC_FILE = $(CTRL_ROOT)/syn/vinlog_ctrl.sdc
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
 
 # repair at both corners, with some hold margin
 export CORNERS = slow fast

@@ -48,7 +48,40 @@ Figures from `signoff run signoff/vinlog.toml`, on the schematic netlists
 SPICE levels in spice/); nothing is drawn or extracted yet. The controller
 runs as RTL in ngspice's d_cosim during the whole-circuit benches.
 
-RESULTS_TABLE
+| Row (specification) | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| IR drop after one sample, each sensor from its own current | 0.2 to 1.1 V | 0.2565 V | slow, 10 kOhm | ranging |
+| Amplifier output after one sample, each sensor from its own current | 0.4 to 1.2 V | 0.5132 V | slow, 10 kOhm | ranging |
+| Output once in range, from reset at 1.6 uA | 0.4 to 1.2 V | 0.5149 V | tt, 10 kOhm | tracking |
+| Samples after calibration until the first in-range output | at most 3 | 3 | tt, 10 kOhm and 10 MOhm | tracking |
+| Latch offset after auto-zero, before trim, 1.62 V, 40 seeds | sigma at most 1.5 mV | 0.0147 mV | slow | latch_offset |
+| Sensor node settling to 0.05%, 10 MOhm with 2 pF | at most 300 us | 290.3 us | fast | settle |
+| Amplifier error at the end of its 50 us phase, every gain | at most 0.05% | 0.00025% | tt | amp |
+| Amplifier loop phase margin, every gain | at least 60 deg | 88.2 deg | slow | amp_loop |
+| Average power at 10 kOhm and 1.2 kS/s | at most 10 uW | 7.32 uW | tt | power |
+| 14.1 mV residue against the interpolated count | within 1 count | -0.77 counts | fast | logcal |
+| Sample periods from reset release to calibration done | at most 4 | 0.537 | logic | ctrl |
+| Failed checks of the controller's testbench | 0 | 0 of 37205 | logic | ctrl |
+| Outputs unknown after reset (RTL and netlist, Icarus) | 0 | 0 | logic | ctrl_reset |
+| Detailed-route violations, slow and fast setup and hold slack with 5% derate | 0, at least 0 ns | 0, 24.5 ns, 0.161 ns | flow | flow |
+| Untrimmed currents against the bench bias, 3 sigma of 30 samples (stretch) | within 2% | 4.3% (25.6 uA) to 5.4% (0.1 uA), unmet | tt | idac |
+| Wrong sub-range probability (model) and model against transistors | 1e-4, 1 count | not built | | |
+
+Rows that hold the design review's cases (R1, R5, R8, R14 and R15 in
+doc/design_review.rst):
+
+| Row (project) | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Lowest summing-node voltage, every gain | at least 0 V | 0.256 V | slow | amp |
+| Output error 25 us after the ADC's 10 pF at 0 V connects | at most 0.05% | 0.032% | fast | amp |
+| Idle leakage into SENSE_P at 1.1 V | within 0.5 nA | -0.025 nA | fast | settle |
+| 10 kOhm drop one tick after the IDAC turns on, against its settled value | within 0.05% | 0.021% | slow | settle |
+| Background against start-up calibration counts | within 1.5 counts | 1 count | tt | logcal |
+
+Every figure is at the three corners of the configuration (tt at 1.8 V and
+27 C; slow at ss, 1.62 V, -40 C, high R and C; fast at ff, 1.98 V, 85 C, low R
+and C) unless a row names fewer. At tt, `make demo` reads a 320 kOhm sensor
+as 321.1 kOhm (RANGE 7, VOUT 0.734 V).
 
 The rows still open, with their reasons, are listed in signoff/pending, which
 CI prints after every run.
