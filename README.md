@@ -63,7 +63,7 @@ runs as RTL in ngspice's d_cosim during the whole-circuit benches.
 | Sample periods from reset release to calibration done | at most 4 | 0.537 | logic | ctrl |
 | Failed checks of the controller's testbench | 0 | 0 of 37205 | logic | ctrl |
 | Outputs unknown after reset (RTL and netlist, Icarus) | 0 | 0 | logic | ctrl_reset |
-| Detailed-route violations, slow and fast setup and hold slack with 5% derate | 0, at least 0 ns | 0, 24.5 ns, 0.161 ns | flow | flow |
+| Detailed-route violations, slow and fast setup and hold slack with 5% derate | 0, at least 0 ns | 0, 24.5 ns, 0.086 ns | flow | flow |
 | Untrimmed currents against the bench bias, 3 sigma of 30 samples (stretch) | within 2% | 4.3% (25.6 uA) to 5.4% (0.1 uA), unmet | tt | idac |
 | Wrong sub-range probability (model) and model against transistors | 1e-4, 1 count | not built | | |
 
@@ -107,7 +107,8 @@ On a fresh clone:
 synthesised netlist, runs the unit tests of the project's own measurements,
 then `signoff run` on every configuration in signoff/, and prints
 signoff/pending. `.ci/run` does the same on a CI machine, installing what it
-needs first. It took CI_MINUTES on 8 cores.
+needs first. Its last run on a clean clone with an empty HOME took 25 min 11 s
+on 8 cores; doc/cpu_time.rst lists the time of each bench.
 
 Other targets:
 
