@@ -43,10 +43,13 @@ Logarithmic Sub-Ranging". The design reference is doc/design.rst.
 
 ## Results
 
-Figures from `signoff run signoff/vinlog.toml`, on the schematic netlists
-(xschem leaf cells with junction areas and estimated wire loads, under the
-SPICE levels in spice/); nothing is drawn or extracted yet. The controller
-runs as RTL in ngspice's d_cosim during the whole-circuit benches.
+Figures from `signoff run signoff/vinlog.toml` in the CI run of commit
+be10082 on a clean clone, on the schematic netlists (xschem leaf cells with
+junction areas and estimated wire loads, under the SPICE levels in spice/);
+nothing is drawn or extracted yet. The controller runs as RTL in ngspice's
+d_cosim during the whole-circuit benches. That run ended SIGNOFF OPEN: every
+item that failed stands in signoff/pending, and only SIGNOFF PASS is signed
+off.
 
 | Row (specification) | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
