@@ -11,7 +11,7 @@ CONFIG := signoff/vinlog.toml
 CORNER ?= tt
 TOOLS := xschem ngspice iverilog vvp yosys sta openroad signoff python3
 
-.PHONY: all build netlists check-tools unit test signoff pending demo plots clean \
+.PHONY: all build netlists check-tools unit test signoff pending demo clean \
 	bench-ranging bench-tracking bench-logcal bench-latch_offset bench-settle bench-amp \
 	bench-amp_loop bench-idac bench-power
 
@@ -67,9 +67,6 @@ demo: build
 	@value=$$(python3 benches/demo.py --check '$(R)') || exit 1; \
 	signoff sim $(CONFIG) ranging --corner tt --at rsensor=$$value | tee $(BUILD)/demo.log; \
 	python3 benches/demo.py --report $$value $(BUILD)/signoff
-
-plots: build
-	python3 doc/plots/make_plots.py
 
 clean:
 	rm -rf $(BUILD)

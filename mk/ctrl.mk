@@ -8,6 +8,7 @@ CTRL_LIBERTY := $(CTRL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_IVERILOG := iverilog -g2012 -Itb -DFUNCTIONAL -DUNIT_DELAY=\#1
 CTRL_HARNESS := tb/vinlog_sensor_model.sv tb/vinlog_ctrl_harness.sv
 CTRL_NETLIST := $(BUILD)/ctrl/vinlog_ctrl_syn.v
+CTRL_INCLUDES := tb/vinlog_ctrl_clocks.svh tb/vinlog_ctrl_dut.svh
 
 # the result line must be there and read zero
 ctrl_expect_zero = grep -Eq '^$(1) = 0$$' $(2) || { echo "$(2): $(1) is not 0" >&2; exit 1; }
@@ -34,9 +35,9 @@ ctrl-cosim-demo: $(BUILD)/cosim/vinlog_ctrl_cosim.vvp
 	@echo "time_reversals = $$(grep -c 'time reversal' $(BUILD)/cosim/demo/demo.log)"
 
 # self-checking testbench on the RTL
-$(BUILD)/ctrl/vinlog_ctrl_tb.vvp: rtl/vinlog_ctrl.sv $(CTRL_HARNESS) tb/vinlog_ctrl_tb.sv
+$(BUILD)/ctrl/vinlog_ctrl_tb.vvp: rtl/vinlog_ctrl.sv $(CTRL_HARNESS) tb/vinlog_ctrl_tb.sv $(CTRL_INCLUDES)
 	@mkdir -p $(@D)
-	$(CTRL_IVERILOG) -s vinlog_ctrl_tb -o $@ $(CTRL_KIT_MODELS) $^
+	$(CTRL_IVERILOG) -s vinlog_ctrl_tb -o $@ $(CTRL_KIT_MODELS) $(filter-out %.svh,$^)
 
 ctrl-tb: $(BUILD)/ctrl/vinlog_ctrl_tb.vvp
 	vvp -n $< > $(BUILD)/ctrl/vinlog_ctrl_tb.log
@@ -59,12 +60,12 @@ $(CTRL_NETLIST): rtl/vinlog_ctrl.sv syn/vinlog_ctrl_synth.tcl
 ctrl-syn: $(CTRL_NETLIST)
 
 # reset test on the RTL and on the netlist
-$(BUILD)/ctrl/reset_rtl.vvp: rtl/vinlog_ctrl.sv tb/vinlog_sensor_model.sv tb/vinlog_ctrl_reset_tb.sv
+$(BUILD)/ctrl/reset_rtl.vvp: rtl/vinlog_ctrl.sv tb/vinlog_sensor_model.sv tb/vinlog_ctrl_reset_tb.sv $(CTRL_INCLUDES)
 	@mkdir -p $(@D)
-	$(CTRL_IVERILOG) -s vinlog_ctrl_reset_tb -o $@ $(CTRL_KIT_MODELS) $^
+	$(CTRL_IVERILOG) -s vinlog_ctrl_reset_tb -o $@ $(CTRL_KIT_MODELS) $(filter-out %.svh,$^)
 
-$(BUILD)/ctrl/reset_gate.vvp: $(CTRL_NETLIST) tb/vinlog_sensor_model.sv tb/vinlog_ctrl_reset_tb.sv
-	$(CTRL_IVERILOG) -s vinlog_ctrl_reset_tb -o $@ $(CTRL_KIT_MODELS) $^
+$(BUILD)/ctrl/reset_gate.vvp: $(CTRL_NETLIST) tb/vinlog_sensor_model.sv tb/vinlog_ctrl_reset_tb.sv $(CTRL_INCLUDES)
+	$(CTRL_IVERILOG) -s vinlog_ctrl_reset_tb -o $@ $(CTRL_KIT_MODELS) $(filter-out %.svh,$^)
 
 ctrl-reset: $(BUILD)/ctrl/reset_rtl.vvp $(BUILD)/ctrl/reset_gate.vvp
 	vvp -n $(BUILD)/ctrl/reset_rtl.vvp > $(BUILD)/ctrl/reset_rtl.log
@@ -81,8 +82,8 @@ ctrl-reset-figures: $(BUILD)/ctrl/reset_rtl.vvp $(BUILD)/ctrl/reset_gate.vvp
 	@cat $(BUILD)/ctrl/reset_rtl.log $(BUILD)/ctrl/reset_gate.log | grep -E '^unknown_outputs = ' | sort -n -k3 | tail -1
 
 # gate-level run at 10 kOhm, activity over whole sample periods, OpenSTA power
-$(BUILD)/ctrl/power_tb.vvp: $(CTRL_NETLIST) $(CTRL_HARNESS) tb/vinlog_ctrl_power_tb.sv
-	$(CTRL_IVERILOG) -s vinlog_ctrl_power_tb -o $@ $(CTRL_KIT_MODELS) $^
+$(BUILD)/ctrl/power_tb.vvp: $(CTRL_NETLIST) $(CTRL_HARNESS) tb/vinlog_ctrl_power_tb.sv $(CTRL_INCLUDES)
+	$(CTRL_IVERILOG) -s vinlog_ctrl_power_tb -o $@ $(CTRL_KIT_MODELS) $(filter-out %.svh,$^)
 
 logic-power: $(BUILD)/ctrl/power_tb.vvp
 	vvp -n $< +vcd=$(BUILD)/ctrl/power.vcd +periods=8 > $(BUILD)/ctrl/power_tb.log

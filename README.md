@@ -83,7 +83,7 @@ doc/design_review.rst):
 
 Every figure is at the three corners of the configuration (tt at 1.8 V and
 27 C; slow at ss, 1.62 V, -40 C, high R and C; fast at ff, 1.98 V, 85 C, low R
-and C) unless a row names fewer. At tt, `make demo` reads a 320 kOhm sensor
+and C) unless a row names fewer. At tt the same run, like `make demo`, reads a 320 kOhm sensor
 as 321.1 kOhm (RANGE 7, VOUT 0.734 V).
 
 The rows still open, with their reasons, are listed in signoff/pending, which
