@@ -64,9 +64,9 @@ bench-%: build
 # one conversion of a sensor (R in ohms, suffix k or M allowed) at tt
 R ?= 320k
 demo: build
-	@value=$$(python3 benches/demo.py --check '$(R)') || exit 1; \
-	signoff sim $(CONFIG) ranging --corner tt --at rsensor=$$value | tee $(BUILD)/demo.log; \
-	python3 benches/demo.py --report $$value $(BUILD)/signoff
+	@set -- $$(python3 benches/demo.py --check '$(R)') && [ $$# = 2 ] || exit 1; \
+	signoff sim $(CONFIG) ranging --corner tt --at rsensor=$$1 --at c=$$2 | tee $(BUILD)/demo.log; \
+	python3 benches/demo.py --report $$1 $(BUILD)/signoff
 
 clean:
 	rm -rf $(BUILD)

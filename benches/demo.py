@@ -8,6 +8,8 @@ import re
 import sys
 
 LOW, HIGH = 10e3, 10e6
+CURRENTS = (25.6e-6, 6.4e-6, 1.6e-6, 0.4e-6, 0.1e-6)
+STEP_UP_V, STEP_DOWN_V = 0.225, 0.975
 SUFFIX = {'': 1.0, 'k': 1e3, 'K': 1e3, 'M': 1e6, 'meg': 1e6}
 VALUE = re.compile(r'^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(k|K|M|meg)?\s*(?:ohm|Ohm)?\s*$')
 FIGURE = re.compile(r'^\s*(drop_v|vout_v|code|g|r_ohm)\s*=\s*(\S+)')
@@ -27,8 +29,19 @@ def parse(text):
     return value
 
 
+def start_current(value):
+    """The current index whose decision window holds the drop; where two windows
+    overlap, the one whose edges lie farther away in log(R)."""
+    for index in range(len(CURRENTS) - 1):
+        upper = STEP_DOWN_V / CURRENTS[index]
+        lower_next = STEP_UP_V / CURRENTS[index + 1]
+        if value < math.sqrt(upper * lower_next):
+            return index
+    return len(CURRENTS) - 1
+
+
 def report(value, build):
-    pattern = os.path.join(build, '*.sim.ranging', 'spec', 'ranging', f'tt_rsensor_{value}*', 'run.log')
+    pattern = os.path.join(build, '*.sim.ranging', 'spec', 'ranging', f'tt_*rsensor_{value}*', 'run.log')
     logs = glob.glob(pattern)
     if len(logs) != 1:
         raise DemoError(f'expected one run log matching {pattern}, found {len(logs)}')
@@ -49,7 +62,8 @@ def report(value, build):
 def main(argv):
     try:
         if len(argv) == 2 and argv[0] == '--check':
-            print(f'{parse(argv[1]):.6g}')
+            value = parse(argv[1])
+            print(f'{value:.6g} {start_current(value)}')
         elif len(argv) == 3 and argv[0] == '--report':
             print(report(float(argv[1]), argv[2]))
         else:

@@ -25,5 +25,29 @@ class Parse(unittest.TestCase):
                 demo.parse(text)
 
 
+class StartCurrent(unittest.TestCase):
+    def drop(self, value):
+        return value * demo.CURRENTS[demo.start_current(value)]
+
+    def test_both_edges_of_every_window(self):
+        for current in demo.CURRENTS:
+            for edge in (demo.STEP_UP_V / current * 1.001, demo.STEP_DOWN_V / current * 0.999):
+                if demo.LOW <= edge <= demo.HIGH:
+                    self.assertGreaterEqual(self.drop(edge), demo.STEP_UP_V, edge)
+                    self.assertLessEqual(self.drop(edge), demo.STEP_DOWN_V, edge)
+
+    def test_every_sensor_starts_inside_a_window(self):
+        for step in range(301):
+            value = demo.LOW * 1000 ** (step / 300)
+            drop = self.drop(value)
+            clamped = demo.start_current(value) == len(demo.CURRENTS) - 1 and drop > demo.STEP_DOWN_V
+            self.assertTrue(demo.STEP_UP_V <= drop <= demo.STEP_DOWN_V or clamped, value)
+
+    def test_known_starts(self):
+        self.assertEqual([demo.start_current(v) for v in (10e3, 56e3, 320e3, 1.8e6, 10e6)], [0, 1, 2, 3, 4])
+        self.assertEqual(demo.start_current(26e3), 0)
+        self.assertEqual(demo.start_current(520e3), 2)
+
+
 if __name__ == "__main__":
     unittest.main()
