@@ -5,9 +5,9 @@ import re
 import sys
 
 COUNT_NS = 31.25
-RESIDUE_MV = 14.1
-FIGURE = re.compile(r'^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$')
-NEEDED = ('t_cal5_ns', 't_cal40_ns', 't_5mv_ns', 't_14mv_ns', 't_40mv_ns')
+FRACTIONS = {'up': 243 / 1024, 'gain1': 538 / 1024, 'gain2': 709 / 1024, 'down': 965 / 1024}
+FIGURE = re.compile(r'^\s*(t_[a-z0-9]+_ns)\s*=\s*(\S+)\s*$')
+NEEDED = ('t_cal5_ns', 't_cal40_ns') + tuple('t_%s_ns' % name for name in FRACTIONS)
 
 
 class BenchError(Exception):
@@ -25,8 +25,8 @@ def read_figures(text):
             number = float(value)
         except ValueError:
             raise BenchError('%s is not a number: %r' % (name, value))
-        if not math.isfinite(number):
-            raise BenchError('%s is not finite: %r' % (name, value))
+        if not math.isfinite(number) or number <= 0:
+            raise BenchError('%s is not a positive time: %r' % (name, value))
         if name in figures:
             raise BenchError('%s printed twice' % name)
         figures[name] = number
@@ -36,37 +36,34 @@ def read_figures(text):
     return figures
 
 
-def derive(figures):
-    t5, t40 = figures['t_5mv_ns'], figures['t_40mv_ns']
-    cal5, cal40 = figures['t_cal5_ns'], figures['t_cal40_ns']
-    if min(t5, t40, cal5, cal40, figures['t_14mv_ns']) <= 0:
-        raise BenchError('a conversion time is not positive')
+def worst(values):
+    """The value of largest magnitude, the first of equals."""
+    return max(values, key=abs)
 
-    # the larger residue must resolve first
-    if not t5 > t40:
-        raise BenchError('5 mV resolved no later than 40 mV')
+
+def landings(figures):
+    cal5, cal40 = figures['t_cal5_ns'], figures['t_cal40_ns']
+
+    # the larger residue resolves first
     if not cal5 > cal40:
         raise BenchError('5 mV calibration resolved no later than 40 mV calibration')
-
-    tau_ns = (t5 - t40) / math.log(8)
-    fraction = math.log(RESIDUE_MV / 5) / math.log(8)
-    interpolated = cal5 + (cal40 - cal5) * fraction
-    return {
-        'tau_us': tau_ns / 1000,
-        'counts_per_efold': tau_ns / COUNT_NS,
-        'count_err': (figures['t_14mv_ns'] - interpolated) / COUNT_NS,
-    }
+    result = {'counts_per_efold': (cal5 - cal40) / math.log(8) / COUNT_NS}
+    for name, fraction in FRACTIONS.items():
+        threshold = cal5 - fraction * (cal5 - cal40)
+        result['landing_%s' % name] = (figures['t_%s_ns' % name] - threshold) / COUNT_NS
+    result['landing_counts'] = worst([result['landing_%s' % name] for name in FRACTIONS])
+    return result
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'run.log')
     try:
         with open(path) as log:
-            derived = derive(read_figures(log.read()))
+            result = landings(read_figures(log.read()))
     except (OSError, BenchError) as error:
-        print('latch_char: %s' % error, file=sys.stderr)
+        print('decision: %s' % error, file=sys.stderr)
         return 1
-    for name, value in derived.items():
+    for name, value in result.items():
         print('%s = %.6g' % (name, value))
     return 0
 
