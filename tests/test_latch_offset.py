@@ -14,9 +14,9 @@ def case(name):
     return os.path.join(HERE, 'cases', name)
 
 
-def offset(name):
+def figures(name):
     with open(case(name)) as log:
-        return latch_offset.offset_mv(latch_offset.read_trials(log.read()))
+        return latch_offset.figures(*latch_offset.read_log(log.read()))
 
 
 def run(name):
@@ -27,19 +27,26 @@ def run(name):
 
 
 class KnownAnswers(unittest.TestCase):
-    # the bisection ends within 0.27 mV of drop, 0.01 mV of residue
+    # fourteen halvings end within 0.017 mV of drop; OUTL's steps are whole microvolts
     def test_positive_offset(self):
-        self.assertAlmostEqual(offset('latch_offset_positive.log'), 3.5 / 27.5, delta=0.01)
+        result = figures('latch_offset_positive.log')
+        self.assertAlmostEqual(result['attenuation'], 28.0, delta=0.01)
+        self.assertAlmostEqual(result['offset_mv'], 3.5 / 28.0, delta=0.001)
 
     def test_negative_offset(self):
-        self.assertAlmostEqual(offset('latch_offset_negative.log'), -50.0 / 27.5, delta=0.01)
+        result = figures('latch_offset_negative.log')
+        self.assertAlmostEqual(result['attenuation'], 27.0, delta=0.01)
+        self.assertAlmostEqual(result['offset_mv'], -50.0 / 27.0, delta=0.002)
 
-    def test_printed_figure(self):
+    def test_last_step_under_a_microvolt(self):
+        self.assertLess(figures('latch_offset_positive.log')['last_step_uv'], 0.65)
+
+    def test_printed_figures(self):
         status, text = run('latch_offset_negative.log')
         self.assertEqual(status, 0)
-        name, value = text.strip().split(' = ')
-        self.assertEqual(name, 'offset_mv')
-        self.assertAlmostEqual(float(value), -50.0 / 27.5, delta=0.01)
+        printed = dict(line.split(' = ') for line in text.strip().splitlines())
+        self.assertEqual(set(printed), {'offset_mv', 'attenuation', 'last_step_uv'})
+        self.assertAlmostEqual(float(printed['offset_mv']), -50.0 / 27.0, delta=0.002)
 
 
 class BadInput(unittest.TestCase):
@@ -57,6 +64,12 @@ class BadInput(unittest.TestCase):
 
     def test_garbled_step_fails(self):
         self.assertEqual(run('latch_offset_garbled.log')[0], 1)
+
+    def test_outl_rising_with_the_drop_fails(self):
+        self.assertEqual(run('latch_offset_rising.log')[0], 1)
+
+    def test_missing_attenuation_step_fails(self):
+        self.assertEqual(run('latch_offset_no_attenuation.log')[0], 1)
 
     def test_absent_log_fails(self):
         self.assertEqual(run('no_such_run.log')[0], 1)
