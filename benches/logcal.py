@@ -1,64 +1,76 @@
 #!/usr/bin/env python3
-"""Count error of a 14.1 mV residue against the logarithmic interpolation between
-the start-up calibration counts, and background against start-up counts."""
-
 import math
 import os
 import re
 import sys
 
 CONVERSION = re.compile(r'^vinlog_conversion kind=(\d+) count=(\d+) time_ns=(\d+)\s*$')
+RESOLVE = re.compile(r'^conversion (\d+) resolve_ns (\S+)\s*$')
 FIGURE = re.compile(r'^\s*(drop_v|vcal_v)\s*=\s*(\S+)')
 SAMPLE, CAL5, CAL40 = 1, 2, 3
 COUNT_FULL = 511
+COUNT_NS = 31.25
 
 
 class LogcalError(Exception):
     pass
 
 
+def number(name, text):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise LogcalError(f'{name} is not a number: {text!r}') from error
+    if not math.isfinite(value) or value <= 0:
+        raise LogcalError(f'{name} out of range: {value}')
+    return value
+
+
 def read_log(text):
-    conversions, figures = [], {}
+    """Conversions as (kind, count, resolve time in ns), with the figures."""
+    conversions, resolves, figures = [], {}, {}
     for line in text.splitlines():
         if line.startswith('vinlog_conversion'):
             match = CONVERSION.match(line.strip())
             if not match:
                 raise LogcalError(f'cannot read {line.strip()!r}')
-            kind, count, time = (int(group) for group in match.groups())
+            kind, count, _ = (int(group) for group in match.groups())
             if kind not in (SAMPLE, CAL5, CAL40) or count > COUNT_FULL:
                 raise LogcalError(f'impossible conversion {line.strip()!r}')
-            conversions.append((kind, count, time))
+            conversions.append((kind, count))
+            continue
+        if line.startswith('conversion '):
+            match = RESOLVE.match(line.strip())
+            if not match:
+                raise LogcalError(f'cannot read {line.strip()!r}')
+            resolves[int(match.group(1))] = number('resolve_ns', match.group(2))
             continue
         match = FIGURE.match(line)
         if match:
-            try:
-                value = float(match.group(2))
-            except ValueError as error:
-                raise LogcalError(f'{match.group(1)} is not a number: {match.group(2)!r}') from error
-            if not math.isfinite(value) or value <= 0:
-                raise LogcalError(f'{match.group(1)} out of range: {value}')
-            figures[match.group(1)] = value
+            figures[match.group(1)] = number(match.group(1), match.group(2))
     for name in ('drop_v', 'vcal_v'):
         if name not in figures:
             raise LogcalError(f'no {name} in the log')
-    return conversions, figures
+    if sorted(resolves) != list(range(1, len(conversions) + 1)):
+        raise LogcalError(f'{len(conversions)} conversions but resolve times for {sorted(resolves)}')
+    return [(kind, count, resolves[k + 1]) for k, (kind, count) in enumerate(conversions)], figures
 
 
 def split(conversions):
-    """Start-up counts, the first sample's count, and the background counts after it."""
+    """Start-up conversions of each residue, then the samples and background conversions after them."""
     kinds = [kind for kind, _, _ in conversions]
     if SAMPLE not in kinds:
         raise LogcalError('no sample conversion')
     first = kinds.index(SAMPLE)
     startup = conversions[:first]
-    cal5 = [count for kind, count, _ in startup if kind == CAL5]
-    cal40 = [count for kind, count, _ in startup if kind == CAL40]
+    cal5 = [conversion for conversion in startup if conversion[0] == CAL5]
+    cal40 = [conversion for conversion in startup if conversion[0] == CAL40]
     if len(cal5) != 4 or len(cal40) != 4 or len(startup) != 8:
         raise LogcalError(f'start-up calibration is not four conversions of each: {startup}')
-    if COUNT_FULL in cal5 + cal40:
+    if COUNT_FULL in [count for _, count, _ in startup]:
         raise LogcalError('a calibration count never stopped')
-    background = conversions[first + 1:]
-    return cal5, cal40, conversions[first][1], background
+    later = conversions[first:]
+    return cal5, cal40, [c for c in later if c[0] == SAMPLE], [c for c in later if c[0] != SAMPLE]
 
 
 def interpolated(c5, c40, drop, vcal):
@@ -75,12 +87,22 @@ def worst(values):
     return max(values, key=abs)
 
 
+def mean(values):
+    return sum(values) / len(values)
+
+
 def figures(text):
     conversions, values = read_log(text)
-    cal5, cal40, sample, background = split(conversions)
-    c5, c40 = sum(cal5) / 4, sum(cal40) / 4
+    cal5, cal40, samples, background = split(conversions)
+    drop, vcal = values['drop_v'], values['vcal_v']
+
+    # counts as the controller sees them, and resolve times in counts unquantized
+    c5, c40 = mean([count for _, count, _ in cal5]), mean([count for _, count, _ in cal40])
+    t5, t40 = (mean([time for _, _, time in group]) / COUNT_NS for group in (cal5, cal40))
     result = {
-        'count_err': sample - interpolated(c5, c40, values['drop_v'], values['vcal_v']),
+        'count_err': worst([count - interpolated(c5, c40, drop, vcal) for _, count, _ in samples]),
+        'count_err_fine': worst([time / COUNT_NS - interpolated(t5, t40, drop, vcal) for _, _, time in samples]),
+        'samples': len(samples),
         'c5_count': c5,
         'c40_count': c40,
         'counts_per_efold': (c5 - c40) / math.log(8),

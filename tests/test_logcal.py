@@ -7,6 +7,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import logcal  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+EXPECTED = 150 - 90 * math.log(0.38775 / 0.1375) / math.log(8)
 
 
 def case(name):
@@ -33,12 +34,21 @@ class Figures(unittest.TestCase):
         result = logcal.figures(case("logcal_ideal.log"))
         self.assertAlmostEqual(result["c5_count"], 150)
         self.assertAlmostEqual(result["c40_count"], 60)
-        expected = 150 - 90 * math.log(0.38775 / 0.1375) / math.log(8)
-        self.assertAlmostEqual(result["count_err"], 105 - expected, places=6)
+        self.assertEqual(result["samples"], 3)
+        self.assertAlmostEqual(result["count_err"], 104 - EXPECTED, places=6)
+        self.assertAlmostEqual(result["count_err_fine"], 0.3, places=3)
         self.assertAlmostEqual(result["counts_per_efold"], 90 / math.log(8))
         self.assertAlmostEqual(result["bg_count_diff"], -2)
 
-    def test_worst_in_either_order(self):
+    def test_worst_sample_in_either_order(self):
+        late = logcal.figures(case("logcal_late_sample.log"))
+        self.assertAlmostEqual(late["count_err"], 107 - EXPECTED, places=6)
+        self.assertAlmostEqual(late["count_err_fine"], 1.4, places=3)
+        early = logcal.figures(case("logcal_early_sample.log"))
+        self.assertAlmostEqual(early["count_err"], 103 - EXPECTED, places=6)
+        self.assertAlmostEqual(early["count_err_fine"], -1.7, places=3)
+
+    def test_worst_background_in_either_order(self):
         self.assertAlmostEqual(logcal.figures(case("logcal_background_low5.log"))["bg_count_diff"], -3)
         self.assertAlmostEqual(logcal.figures(case("logcal_background_low40.log"))["bg_count_diff"], -3)
         self.assertEqual(logcal.worst([1, -3]), -3)
@@ -55,6 +65,12 @@ class Figures(unittest.TestCase):
     def test_short_calibration(self):
         with self.assertRaises(logcal.LogcalError):
             logcal.figures(case("logcal_short_calibration.log"))
+
+    def test_missing_resolve_time(self):
+        text = "\n".join(line for line in case("logcal_ideal.log").splitlines()
+                         if not line.startswith("conversion 5 "))
+        with self.assertRaises(logcal.LogcalError):
+            logcal.figures(text)
 
     def test_empty(self):
         with self.assertRaises(logcal.LogcalError):
