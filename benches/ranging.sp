@@ -9,11 +9,14 @@ vinlog ranging: reset, calibration and one sample of a sensor from its own curre
 .model vinlog_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/vinlog_ctrl_cosim.vvp"] delay=100n
 
 .param rsensor=320k
-.param c={rsensor < 25k ? 0 : (rsensor < 130k ? 1 : (rsensor < 500k ? 2 : (rsensor < 2.5meg ? 3 : 4)))}
+* the current whose decision window (0.225 to 0.975 V) holds the drop, split at
+* the geometric middle where two windows overlap
+.param c={rsensor < 36.6k ? 0 : (rsensor < 146k ? 1 : (rsensor < 586k ? 2 : (rsensor < 2.34meg ? 3 : 4)))}
 .param m={c == 3 ? 9 : (c == 4 ? 24 : 5)}
 .param tick=13.0208333u trst=5u
 .param tstop={trst + 36*tick + (m + 9)*tick}
 .csparam c={c}
+.csparam rsensor={rsensor}
 .csparam tstop={tstop}
 .csparam half={vdd/2}
 
@@ -89,7 +92,8 @@ let g = code - 3*$&c
 let gain = (g eq 0)*2 + (g eq 1)*10/7 + (g eq 2)*1
 let current = 25.6e-6/(4^$&c)
 let r_ohm = vout_v/(gain*current)
-print code g r_ohm
+let r_err_pct = (r_ohm/rsensor - 1)*100
+print code g r_ohm r_err_pct
 rusage
 .endc
 .end
