@@ -41,6 +41,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | check-tools
 $(BUILD)/xschem/vinlog_idac.spice: xschem/vinlog_idac_unit.sch xschem/vinlog_idac_unit.sym
 
 include mk/ctrl.mk
+include mk/crossings.mk
 
 unit:
 	python3 -m unittest discover -s tests
