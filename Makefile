@@ -13,7 +13,7 @@ TOOLS := xschem ngspice iverilog vvp yosys sta openroad signoff python3
 
 .PHONY: all build netlists check-tools unit test signoff pending demo clean \
 	bench-ranging bench-tracking bench-logcal bench-latch_offset bench-settle bench-amp \
-	bench-amp_loop bench-idac bench-power bench-compliance
+	bench-amp_loop bench-idac bench-power bench-compliance bench-gbuf_loop
 
 all: build
 
