@@ -127,8 +127,8 @@ xlo ota ota_n vdd 0 bench_low
 vprobe bout_sw bout dc 0 ac 0
 iprobe 0 bout_sw dc 0 ac 0
 
-* CAZ is open at DC; this path stands for its stored charge (no offset) and is
-* open above a few hertz
+* CAZ is open at DC, so this path stands for its stored charge with no offset.
+* It is open above a few hertz.
 lhold azn vb 1e12
 
 .control
