@@ -1,11 +1,11 @@
-vinlog amplifier, one sample at each gain with the ADC kick
-.include spice/vinlog_scamp.spice
+vinlog amplifier with its bias, one sample at each gain and output level, with the ADC kick
+.include $ROOT/spice/vinlog_scamp.spice
+.include $ROOT/benches/bench_lines.spice
 
 * schedule of a sample at c = 2 (L = 2, A = 2, M = 5), tick 0 starts at t0; while
 * the OTA is off, AMP_XV and AMP_XO hold X and OUT on VCM
 .param tick=13.0208u t0=2u edge=1n
-.param a=2 m=5 gsel=0
-.param drop={gsel==0 ? 0.55 : (gsel==1 ? 0.80 : 1.10)}
+.param a=2 m=5 gsel=0 level=0
 .param ta={t0+a*tick} tm={t0+m*tick} tv={tm+4*tick} te={tm+8*tick}
 .param ton={t0+(a-1)*tick} tsp={ta+tick/2} toff={te+tick/2}
 .csparam tick={tick}
@@ -13,15 +13,25 @@ vinlog amplifier, one sample at each gain with the ADC kick
 .csparam a={a}
 .csparam m={m}
 
+* drops for 0.4 and 1.2 V out; 1.1 V is the largest drop in range, so gain 1.0
+* reaches 1.1 V
+.param gain={gsel==0 ? 2 : (gsel==1 ? 10/7 : 1)}
+.param drop={level==0 ? 0.4/gain : (gsel==2 ? 1.1 : 1.2/gain)}
+
 * supplies; vamp feeds the amplifier and its bias alone
 vamp vdda 0 {vdd}
 vlog vddl 0 {vdd}
 
-* stand-ins for the IOTA and VCM outputs of vinlog_bias until it is included
-iota vdda iota pwl(0 0 {ton} 0 {ton+100n} 200n {toff} 200n {toff+100n} 0)
-rota vdda iota 10g
-vcm cmsrc 0 0.6
-rcm cmsrc vcm 100k
+* bias current drawn out of IBIAS behind the pin
+ibias ibp 0 100n
+ribias ibp 0 10g
+cpin ibp 0 2p
+rpin ibp ib 100
+
+xbias vdda 0 ib vb vcm pre gbuf gbuf_n lat lat_n det det_n ota_en ota_en_n ilat idet iota vinlog_bias
+
+* idle IDAC on the gate line, 48 pF at every corner
+cidac vb 0 48p
 
 * sensor drop behind its resistance, Kelvin return at ground
 vsen sensrc 0 pwl(0 0 {t0} 0 {t0+100n} {drop} {tsp} {drop} {tsp+100n} 0)
@@ -29,12 +39,7 @@ rsen sensrc sense_p 330k
 csen sense_p 0 2p
 rsn sense_n 0 10
 
-* control lines through kit cells
-.subckt linedrv in line line_n vdd
-rin in a 1k
-xbuf a 0 0 vdd vdd line sky130_fd_sc_hd__buf_2
-xinv a 0 0 vdd vdd line_n sky130_fd_sc_hd__inv_2
-.ends
+* control lines through kit cells; the latch, detector and gate-line buffer stay off
 vpen pen 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {toff} {vdd} {toff+edge} 0)
 vpxv pxv 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0 {toff} 0 {toff+edge} {vdd})
 vpxo pxo 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {te} 0 {te+edge} {vdd})
@@ -43,14 +48,18 @@ vpsn psn 0 pwl(0 0 {tm} 0 {tm+edge} {vdd} {te} {vdd} {te+edge} 0)
 vpc0 pc0 0 pwl(0 0 {tm} 0 {tm+edge} {vdd} {te} {vdd} {te+edge} 0)
 vpc1 pc1 0 pwl(0 0 {tm} 0 {tm+edge} {gsel>=1 ? vdd : 0} {te} {gsel>=1 ? vdd : 0} {te+edge} 0)
 vpc2 pc2 0 pwl(0 0 {tm} 0 {tm+edge} {gsel>=2 ? vdd : 0} {te} {gsel>=2 ? vdd : 0} {te+edge} 0)
-xden pen ota_en ota_en_n vddl linedrv
-xdxv pxv amp_xv amp_xv_n vddl linedrv
-xdxo pxo amp_xo amp_xo_n vddl linedrv
-xdsp psp amp_sp amp_sp_n vddl linedrv
-xdsn psn amp_sn amp_sn_n vddl linedrv
-xdc0 pc0 amp_cf0 amp_cf_n0 vddl linedrv
-xdc1 pc1 amp_cf1 amp_cf_n1 vddl linedrv
-xdc2 pc2 amp_cf2 amp_cf_n2 vddl linedrv
+xden pen ota_en ota_en_n vddl 0 bench_line
+xdxv pxv amp_xv amp_xv_n vddl 0 bench_line
+xdxo pxo amp_xo amp_xo_n vddl 0 bench_line
+xdsp psp amp_sp amp_sp_n vddl 0 bench_line
+xdsn psn amp_sn amp_sn_n vddl 0 bench_line
+xdc0 pc0 amp_cf0 amp_cf_n0 vddl 0 bench_line
+xdc1 pc1 amp_cf1 amp_cf_n1 vddl 0 bench_line
+xdc2 pc2 amp_cf2 amp_cf_n2 vddl 0 bench_line
+xdlat lat lat_n vddl 0 bench_low
+xddet det det_n vddl 0 bench_low
+xdgbuf gbuf gbuf_n vddl 0 bench_low
+xdpre pre pre_n vddl 0 bench_low
 
 xamp vdda 0 iota vcm sense_p sense_n out ota_en ota_en_n amp_xv amp_xv_n amp_xo amp_xo_n
 + amp_sp amp_sp_n amp_sn amp_sn_n amp_cf2 amp_cf1 amp_cf0 amp_cf_n2 amp_cf_n1 amp_cf_n0 vinlog_scamp
@@ -74,13 +83,17 @@ echo "tick $&tick" > amp_schedule
 echo "t0 $&t0" >> amp_schedule
 echo "a $&a" >> amp_schedule
 echo "m $&m" >> amp_schedule
-save v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
-foreach g 0 1 2
-  alterparam gsel=$g
-  reset
-  tran 0.1u 185u
-  wrdata amp_wave_$g v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
-  destroy all
+save v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp) v(vcm)
+foreach l 0 1
+  foreach g 0 1 2
+    alterparam gsel=$g
+    alterparam level=$l
+    reset
+    tran 0.1u 185u
+    meas tran vcm_v avg v(vcm) from=0 to=185u
+    wrdata amp_wave_$g$l v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
+    destroy all
+  end
 end
 rusage
 .endc

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin and unity-gain frequency from the probe runs of benches/amp_loop.sp.
+"""Phase margin and crossover of every loop probed by benches/amp_loop.sp.
 
 The voltage and current loop gains of the two runs combine into the loop gain
 as in Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2),
@@ -13,6 +13,8 @@ import sys
 import numpy as np
 
 GAINS = (0, 1, 2)
+LEVELS = ("0.4", "1.2")
+KINDS = ("amplify", "hold", "unity")
 
 
 class LoopError(Exception):
@@ -75,18 +77,56 @@ def margin(frequency, gain):
     return worst
 
 
+def loop_names():
+    """Every loop of the bench, by kind, in the order of its printed figures."""
+    names = []
+    for kind in ("amplify", "hold"):
+        for gain_index in GAINS:
+            for level in LEVELS:
+                names.append((kind, f"{kind}_{gain_index}_{level}"))
+    names.append(("unity", "unity"))
+    return names
+
+
+def measure(directory, name):
+    """Crossover, phase margin and low-frequency loop gain of one loop."""
+    f_v, v_return, v_drive = read_pair(os.path.join(directory, f"loopv_{name}"))
+    f_i, i_probe, _ = read_pair(os.path.join(directory, f"loopi_{name}"))
+    if not np.array_equal(f_v, f_i):
+        raise LoopError(f"{name}: the two runs have different frequencies")
+    gain = loop_gain(v_return, v_drive, i_probe)
+    try:
+        ugf, phase_margin = margin(f_v, gain)
+    except LoopError as error:
+        raise LoopError(f"{name}: {error}") from error
+    if not (math.isfinite(ugf) and math.isfinite(phase_margin)):
+        raise LoopError(f"{name}: no finite margin")
+    return ugf, phase_margin, float(np.abs(gain[0]))
+
+
+def worst(margins):
+    """The lowest phase margin of (name, margin) pairs."""
+    if not margins:
+        raise LoopError("no loops")
+    return min(margins, key=lambda pair: pair[1])
+
+
 def main(directory):
+    results = {kind: [] for kind in KINDS}
+    margins = []
+    low_gain = []
+    for kind, name in loop_names():
+        ugf, phase_margin, gain_low = measure(directory, name)
+        results[kind].append((ugf, phase_margin))
+        margins.append((name, phase_margin))
+        if kind == "amplify":
+            low_gain.append(gain_low)
     lines = []
-    for gain_index in GAINS:
-        f_v, v_return, v_drive = read_pair(os.path.join(directory, f"loopv_{gain_index}"))
-        f_i, i_probe, _ = read_pair(os.path.join(directory, f"loopi_{gain_index}"))
-        if not np.array_equal(f_v, f_i):
-            raise LoopError(f"gain index {gain_index}: the two runs have different frequencies")
-        ugf, phase_margin = margin(f_v, loop_gain(v_return, v_drive, i_probe))
-        if not (math.isfinite(ugf) and math.isfinite(phase_margin)):
-            raise LoopError(f"gain index {gain_index}: no finite margin")
-        lines.append(f"pm_deg = {phase_margin:.3f}")
-        lines.append(f"ugf_khz = {ugf / 1e3:.3f}")
+    for kind in KINDS:
+        lines += [f"pm_{kind}_deg = {phase_margin:.3f}" for _, phase_margin in results[kind]]
+        lines += [f"ugf_{kind}_khz = {ugf / 1e3:.3f}" for ugf, _ in results[kind]]
+    lines += [f"loop_gain_db = {20 * math.log10(gain):.2f}" for gain in low_gain]
+    lines.append(f"pm_deg = {worst(margins)[1]:.3f}")
     print("\n".join(lines))
 
 

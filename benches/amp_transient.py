@@ -9,6 +9,7 @@ import numpy as np
 import bench_files
 
 GAIN = {0: 10 / 5, 1: 10 / 7, 2: 10 / 10}
+LEVELS = (0, 1)
 KICK_WAIT = 25e-6
 GUARD = 2e-9
 SCHEDULE_KEYS = ("tick", "t0", "a", "m")
@@ -102,10 +103,11 @@ def figures(schedule, wave, gain):
 def main(directory):
     schedule = read_schedule(os.path.join(directory, "amp_schedule"))
     lines = []
-    for gain_index, gain in GAIN.items():
-        wave = read_wave(os.path.join(directory, f"amp_wave_{gain_index}"))
-        for name, value in figures(schedule, wave, gain).items():
-            lines.append(f"{name} = {value:.6g}")
+    for level in LEVELS:
+        for gain_index, gain in GAIN.items():
+            wave = read_wave(os.path.join(directory, f"amp_wave_{gain_index}{level}"))
+            for name, value in figures(schedule, wave, gain).items():
+                lines.append(f"{name} = {value:.6g}")
     print("\n".join(lines))
 
 

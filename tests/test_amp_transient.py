@@ -25,6 +25,7 @@ SETTLE_LEFT = 0.001      # 0.1 % left at the end of the amplify phase
 KICK = 0.7
 KICK_TAU = 4e-6
 DROP, RETURN = 0.549, 0.001
+DROP_HIGH = 0.52
 
 
 def out_at(t):
@@ -36,7 +37,7 @@ def out_at(t):
     return np.where(t < T_AMPLIFY, 0.6, np.where(t < T_VALID, amplify, np.where(t < T_END, hold, 0.0)))
 
 
-def wave(x_dips=((T_AMPLIFY + 1e-6, 0.3),), current=2.8e-6, step=0.05e-6):
+def wave(x_dips=((T_AMPLIFY + 1e-6, 0.3),), current=2.8e-6, step=0.05e-6, drop=DROP):
     time = np.unique(np.concatenate([
         np.arange(0, 165e-6, step),
         [T_ON, T_SAMPLE - GUARD, T_VALID - GUARD, T_VALID + 25e-6, T_END - GUARD],
@@ -50,23 +51,24 @@ def wave(x_dips=((T_AMPLIFY + 1e-6, 0.3),), current=2.8e-6, step=0.05e-6):
     # outside the window, and deeper: before the OTA is on and after the hold
     x[np.argmin(abs(time - (T_ON - 2e-6)))] = 0.0
     x[np.argmin(abs(time - (T_END + 1e-6)))] = -0.3
-    sense_p = np.where(time < T_SAMPLE + TICK / 2, DROP + RETURN, 0.0)
+    sense_p = np.where(time < T_SAMPLE + TICK / 2, drop + RETURN, 0.0)
     sense_n = np.full_like(time, RETURN)
     supply = np.where((time >= T_ON) & (time <= T_END), -current, -50e-6)
     return time, out, x, sense_p, sense_n, supply
 
 
 def write_case(directory, waves):
+    """waves maps the file suffix (gain index, then level) to the signals."""
     os.makedirs(directory, exist_ok=True)
     with open(os.path.join(directory, 'amp_schedule'), 'w') as handle:
         for key in ('tick', 't0', 'a', 'm'):
             handle.write(f'{key} {SCHEDULE[key]:.6g}\n')
-    for index, signals in enumerate(waves):
+    for suffix, signals in waves.items():
         time = signals[0]
         columns = []
         for signal in signals[1:]:
             columns += [time, signal]
-        np.savetxt(os.path.join(directory, f'amp_wave_{index}'), np.column_stack(columns), fmt='%.9e')
+        np.savetxt(os.path.join(directory, f'amp_wave_{suffix}'), np.column_stack(columns), fmt='%.9e')
 
 
 def case(name):
@@ -109,13 +111,17 @@ class KnownAnswers(unittest.TestCase):
     def test_summing_node_window(self):
         self.assertAlmostEqual(self.figures['x_min_v'], 0.3, delta=1e-9)
 
-    def test_printed_figures_of_three_gains(self):
+    def test_printed_figures_of_each_gain_and_level(self):
         figures = run(case('amp_transient'))
         self.assertEqual(sorted(figures), ['gain_err_pct', 'iota_ua', 'kick_err_pct', 'settle_pct', 'x_min_v'])
-        for gain_index, gain in enumerate((2.0, 10 / 7, 1.0)):
-            want = 100 * (self.reference / (gain * DROP) - 1)
-            self.assertAlmostEqual(figures['gain_err_pct'][gain_index], want, delta=1e-4)
-            self.assertAlmostEqual(figures['iota_ua'][gain_index], 2.8, delta=1e-3)
+        self.assertEqual(len(figures['gain_err_pct']), 6)
+        index = 0
+        for drop in (DROP, DROP_HIGH):
+            for gain in (2.0, 10 / 7, 1.0):
+                want = 100 * (self.reference / (gain * drop) - 1)
+                self.assertAlmostEqual(figures['gain_err_pct'][index], want, delta=1e-5 * abs(want))
+                self.assertAlmostEqual(figures['iota_ua'][index], 2.8, delta=1e-3)
+                index += 1
 
 
 class LowestPoint(unittest.TestCase):
@@ -161,5 +167,23 @@ class BadInput(unittest.TestCase):
             amp_transient.figures(SCHEDULE, signals, 2.0)
 
 
+def write_cases():
+    coarse = dict(step=1e-6)
+    waves = {f'{gain}{level}': wave(drop=drop, **coarse)
+             for level, drop in enumerate((DROP, DROP_HIGH)) for gain in range(3)}
+    write_case(case('amp_transient'), waves)
+
+    # the last wave of the bench is missing
+    write_case(case('amp_transient_missing'), {suffix: waves[suffix] for suffix in list(waves)[:-1]})
+
+    # the first wave has a summing-node value that is not a number
+    time, out, x, sense_p, sense_n, supply = wave(**coarse)
+    x[100] = np.nan
+    write_case(case('amp_transient_garbled'), {'00': (time, out, x, sense_p, sense_n, supply)})
+
+
 if __name__ == '__main__':
-    unittest.main()
+    if sys.argv[1:] == ['--write-cases']:
+        write_cases()
+    else:
+        unittest.main()
