@@ -114,6 +114,7 @@ C {lab_pin.sym} -980 30 0 1 {name=l55 lab=BS}
 C {lab_pin.sym} -980 0 0 1 {name=l56 lab=VDD}
 T {minimum, for a return lifted off ground} -940 -10 0 0 0.2 0.2 {}
 T {summing node} -300 -550 0 0 0.3 0.3 {}
+T {T switch to OUT: while open, XM sits on VCM, so no voltage lies across MXO1 and MXO2 and the lvt MXO1 does not leak into X} -300 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -450 0 0 {name=MXV1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 1 {name=l57 lab=X}
 C {lab_pin.sym} -320 -450 0 0 {name=l58 lab=AMP_XV}
@@ -126,24 +127,24 @@ C {lab_pin.sym} -320 -300 0 0 {name=l62 lab=AMP_XV_N}
 C {lab_pin.sym} -280 -270 0 1 {name=l63 lab=X}
 C {lab_pin.sym} -280 -300 0 1 {name=l64 lab=VDD}
 T {pairs the charge of MXV1} -240 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=MXO1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -150 0 0 {name=MXO1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -280 -180 0 1 {name=l65 lab=X}
 C {lab_pin.sym} -320 -150 0 0 {name=l66 lab=AMP_XO}
 C {lab_pin.sym} -280 -120 0 1 {name=l67 lab=XM}
 C {lab_pin.sym} -280 -150 0 1 {name=l68 lab=VSS}
-T {T switch: while open, XM sits on VCM} -240 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=MXO2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt, minimum; a regular device barely conducts at VCM = 0.66 V, 1.62 V and -40 C} -240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=MXO2 L=0.15 W=1.26 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l69 lab=XM}
 C {lab_pin.sym} -320 0 0 0 {name=l70 lab=AMP_XO_N}
 C {lab_pin.sym} -280 30 0 1 {name=l71 lab=X}
 C {lab_pin.sym} -280 0 0 1 {name=l72 lab=VDD}
-T {so no voltage lies across MXO1 and MXO2} -240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MXO3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {three widths in two fingers: its overlap charge, which grows with VDD, cancels the channel charge of MXO1 when AMP_XO falls; the shared drain keeps the junction on X small} -240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 150 0 0 {name=MXO3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -280 120 0 1 {name=l73 lab=XM}
 C {lab_pin.sym} -320 150 0 0 {name=l74 lab=AMP_XO}
 C {lab_pin.sym} -280 180 0 1 {name=l75 lab=OUT}
 C {lab_pin.sym} -280 150 0 1 {name=l76 lab=VSS}
-T {minimum} -240 140 0 0 0.2 0.2 {}
+T {lvt, as MXO1} -240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 300 0 0 {name=MXO4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 270 0 1 {name=l77 lab=OUT}
 C {lab_pin.sym} -320 300 0 0 {name=l78 lab=AMP_XO_N}
