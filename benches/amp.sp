@@ -83,6 +83,8 @@ echo "tick $&tick" > amp_schedule
 echo "t0 $&t0" >> amp_schedule
 echo "a $&a" >> amp_schedule
 echo "m $&m" >> amp_schedule
+let sampled = t0 + a*tick
+set sample_time = $&sampled
 save v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp) v(vcm)
 foreach l 0 1
   foreach g 0 1 2
@@ -90,7 +92,7 @@ foreach l 0 1
     alterparam level=$l
     reset
     tran 0.1u 185u
-    meas tran vcm_v avg v(vcm) from=0 to=185u
+    meas tran vcm_v find v(vcm) at=$sample_time
     wrdata amp_wave_$g$l v(out) v(xamp.x) v(sense_p) v(sense_n) i(vamp)
     destroy all
   end
