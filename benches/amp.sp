@@ -28,7 +28,7 @@ ribias ibp 0 10g
 cpin ibp 0 2p
 rpin ibp ib 100
 
-xbias vdda 0 ib vb vcm pre gbuf gbuf_n lat lat_n det det_n ota_en ota_en_n ilat idet iota vinlog_bias
+xbias vdda 0 ib vb vcm off off off_n off off_n off off_n ota_en ota_en_n ilat idet iota vinlog_bias
 
 * idle IDAC on the gate line, 48 pF at every corner
 cidac vb 0 48p
@@ -39,7 +39,8 @@ rsen sensrc sense_p 330k
 csen sense_p 0 2p
 rsn sense_n 0 10
 
-* control lines through kit cells; the latch, detector and gate-line buffer stay off
+* control lines through kit cells; one tie cell holds the latch, detector and
+* gate-line buffer lines low
 vpen pen 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {toff} {vdd} {toff+edge} 0)
 vpxv pxv 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0 {toff} 0 {toff+edge} {vdd})
 vpxo pxo 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {te} 0 {te+edge} {vdd})
@@ -56,10 +57,7 @@ xdsn psn amp_sn amp_sn_n vddl 0 bench_line
 xdc0 pc0 amp_cf0 amp_cf_n0 vddl 0 bench_line
 xdc1 pc1 amp_cf1 amp_cf_n1 vddl 0 bench_line
 xdc2 pc2 amp_cf2 amp_cf_n2 vddl 0 bench_line
-xdlat lat lat_n vddl 0 bench_low
-xddet det det_n vddl 0 bench_low
-xdgbuf gbuf gbuf_n vddl 0 bench_low
-xdpre pre pre_n vddl 0 bench_low
+xdoff off off_n vddl 0 bench_low
 
 xamp vdda 0 iota vcm sense_p sense_n out ota_en ota_en_n amp_xv amp_xv_n amp_xo amp_xo_n
 + amp_sp amp_sp_n amp_sn amp_sn_n amp_cf2 amp_cf1 amp_cf0 amp_cf_n2 amp_cf_n1 amp_cf_n0 vinlog_scamp

@@ -6,8 +6,8 @@ vinlog amplifier loops with its bias: amplify and hold at each gain and output l
 * zero-valued shunt current source sit there, so X keeps the OTA's input load
 * and INN keeps the network, and benches/amp_loop.py combines the two runs.
 * The unity-gain loop is the one from A-1 to A, X on OUT through AMP_XO while
-* Cs samples; the amplify loop holds OUT at vout, and in the hold ticks the
-* ADC's 10 pF hangs on OUT through 2 kOhm.
+* Cs samples. The amplify loop runs with OUT at 0.4 and 1.2 V, and in the hold
+* ticks the ADC's 10 pF hangs on OUT through 2 kOhm.
 
 .param gsel=0 shift=0 adc=0 unity=0
 
@@ -21,7 +21,7 @@ ribias ibp 0 10g
 cpin ibp 0 2p
 rpin ibp ib 100
 
-xbias vdda 0 ib vb vcm pre gbuf gbuf_n lat lat_n det det_n ota_en ota_en_n ilat idet iota vinlog_bias
+xbias vdda 0 ib vb vcm off off off_n off off_n off off_n ota_en ota_en_n ilat idet iota vinlog_bias
 
 * idle IDAC on the gate line, 48 pF at every corner
 cidac vb 0 48p
@@ -34,7 +34,8 @@ csen sense_p 0 2p
 clatch sense_p 0 1p
 rsn sense_n 0 10
 
-* control lines through kit cells; the latch, detector and gate-line buffer stay off
+* control lines through kit cells; one tie cell holds the latch, detector and
+* gate-line buffer lines low
 vpen pen 0 {vdd}
 vpxv pxv 0 0
 vpxo pxo 0 {unity ? vdd : 0}
@@ -51,10 +52,7 @@ xdsn psn amp_sn amp_sn_n vddl 0 bench_line
 xdc0 pc0 amp_cf0 amp_cf_n0 vddl 0 bench_line
 xdc1 pc1 amp_cf1 amp_cf_n1 vddl 0 bench_line
 xdc2 pc2 amp_cf2 amp_cf_n2 vddl 0 bench_line
-xdlat lat lat_n vddl 0 bench_low
-xddet det det_n vddl 0 bench_low
-xdgbuf gbuf gbuf_n vddl 0 bench_low
-xdpre pre pre_n vddl 0 bench_low
+xdoff off off_n vddl 0 bench_low
 
 xcap vdda 0 sense_p sense_n vcm x out amp_xv amp_xv_n amp_xo amp_xo_n amp_sp amp_sp_n amp_sn amp_sn_n
 + amp_cf2 amp_cf1 amp_cf0 amp_cf_n2 amp_cf_n1 amp_cf_n0 vinlog_sccap
@@ -69,7 +67,7 @@ cadc adc 0 10p
 vprobe inn x dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 
-* X floats in the amplify loop; this path holds OUT shift above VCM for the
+* X floats in the amplify loop; this path holds OUT at VCM plus shift for the
 * operating point and is open above a few hertz
 lhold x hold 1e12
 vhold out hold {shift}
