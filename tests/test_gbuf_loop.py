@@ -12,9 +12,17 @@ sys.path.insert(0, BENCHES)
 sys.path.insert(0, HERE)
 import amp_loop  # noqa: E402
 import gbuf_loop  # noqa: E402
-from test_amp_loop import FREQUENCY, expected, probe, unity_loop  # noqa: E402
+from test_amp_loop import expected, probe  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
+FREQUENCY = np.logspace(1, 9, 161)
+
+
+def line_loop(ugf, cx=45e-12, cin=0.1e-12, gain_dc=1e3):
+    """Second pole at the unity-gain frequency of the first: PM = 51.83 degrees."""
+    omega = 2 * np.pi * ugf
+    gm = omega * (cx + cin)
+    return dict(gm=gm, p2=omega, gx=gm / gain_dc, cx=cx, cin=cin)
 
 
 def netlist():
@@ -24,7 +32,7 @@ def netlist():
 
 def write_loops(folder, ugfs):
     for code, ugf in zip(gbuf_loop.CODES, ugfs):
-        v_return, v_drive, i_probe = probe(FREQUENCY, **unity_loop(ugf, cx=45e-12, cin=0.1e-12))
+        v_return, v_drive, i_probe = probe(FREQUENCY, **line_loop(ugf))
         for name, first in (("loopv", v_return), ("loopi", i_probe)):
             columns = [FREQUENCY, first.real, first.imag, FREQUENCY, v_drive.real, v_drive.imag]
             np.savetxt(os.path.join(folder, f"{name}_{code}"), np.column_stack(columns), fmt="%.10e")
