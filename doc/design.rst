@@ -73,7 +73,8 @@ vinlog_bias         xschem  IBIAS reference, auto-zeroed buffer for the unit
                             gate line VB, VCM, gated bias currents
 vinlog_idac         xschem  256 cascoded PMOS units of 100 nA in cumulative
                             groups of 1, 3, 12, 48 and 192, two series
-                            switches a group
+                            low-Vt PMOS switches a group with the middle
+                            node clamped while idle
 vinlog_latch_core   xschem  C_S of 8 units with bottom-plate switches,
                             attenuating capacitors, capacitively coupled
                             auto-zeroed inverters with a starved tail
@@ -110,9 +111,20 @@ VCM is the gate of a diode-connected NMOS at 100 nA, 0.53 to 0.65 V over the
 corners. The gated bias currents ILAT, IDET and IOTA are copies of a second
 PMOS reference, so their switching leaves the IDAC line undisturbed.
 
-Each IDAC group reaches SENSE_P through two transmission gates in series. The
-PMOS devices are 0.35 um long, because two idle 0.15 um devices in series leaked
-2.3 nA into SENSE_P at the fast corner.
+Each IDAC group reaches SENSE_P through two low-Vt PMOS switches in series,
+gated by the group's enable complement, and an NMOS clamp holds the node between
+them at VSS while the group is idle. The switch on SENSE_P then sees at least
+0.5 V of reverse gate drive, so an idle group adds only junction leakage to the
+sensor node. The switch on the unit side is 0.75 um long to limit its leakage
+into the clamp when hot. With its gate at VSS the pair works as a common-gate
+stage, so the unit drains stay between about 0.55 and 1.14 V while SENSE_P
+moves from 0.2 to 1.1 V, and the excitation current changes by at most 0.26%
+over that window at every corner.
+
+The buffer is a single-stage amplifier whose dominant pole is the gate line
+itself, and its loop keeps about 90 degrees of phase margin at every corner with
+the IDAC on at c = 0 and c = 4. Its 100 nA idle tail stays on between samples
+because it holds the buffer's input node at its stored level.
 
 Latch and detector
 ~~~~~~~~~~~~~~~~~~
@@ -123,7 +135,10 @@ fast corners) and the regeneration time constant (1.29 to 1.35 us). Each
 inverter is auto-zeroed at its own trip point and coupled to the other through
 1.27 pF, so the stored trip points cancel the inverters' mismatch. The tail is
 16 copies of ILAT (1.6 uA). While LAT_EN is low the gates sit at VDD and the
-latch nodes at VSS, and the block draws only leakage.
+latch nodes at VSS, and the block draws only leakage. The devices that hold the
+gates at VDD are 1 um long, because the gates float during regeneration with
+about 0.34 V across them and a short device leaks enough when hot to move the
+decisions by counts.
 
 The detector compares INR against INL differentially and trips when INR
 exceeds INL by about 100 mV, so only a resolution in the direction the residue
@@ -142,6 +157,12 @@ state and moves the sampled sensor node by only about 1 mV; with OUT parked at
 VSS instead, X was pulled 0.5 V and the 10 MOhm sensor node was 0.5% high when
 Cs sampled.
 
+The amplifier's share of the recovered-resistance error is 0.25%. Its offset is
+auto-zeroed at OUT = VCM, so the finite loop gain (53 to 65 dB in amplify)
+gives an error proportional to VCM - OUT, +0.08 to +0.14% at 0.4 V out and
+about -0.06% at 1.2 V out at gain 2.0. The T switch that opens X from OUT is
+sized so that its charge on X is the same at every corner.
+
 Block ports
 ~~~~~~~~~~~
 
@@ -152,22 +173,22 @@ complement where a block uses both.
 
 vinlog_bias
 
-=================  =====  ===================================================
-Port               Dir    Description
-=================  =====  ===================================================
-VDD, VSS           sup
-IBIAS              io     100 nA drawn out of the pin by the bench
-VB                 out    unit gate line, about VDD - 0.75 V
-VCM                out    0.6 V for the OTA and the summing node
-GBUF_PRE           in     gate-line buffer at full current
-GBUF_EN, GBUF_EN_N in     gate-line buffer drives VB
-LAT_EN, LAT_EN_N   in     latch bias on
-DET_EN, DET_EN_N   in     detector bias on
-OTA_EN, OTA_EN_N   in     OTA bias on
-ILAT               out    100 nA into the latch core
-IDET               out    100 nA into the resolve detector
-IOTA               out    200 nA into the OTA
-=================  =====  ===================================================
+===================  =====  ===================================================
+Port                 Dir    Description
+===================  =====  ===================================================
+VDD, VSS             sup
+IBIAS                io     100 nA drawn out of the pin by the bench
+VB                   out    unit gate line, about VDD - 0.75 V
+VCM                  out    0.6 V for the OTA and the summing node
+GBUF_PRE             in     gate-line buffer at full current
+GBUF_EN, GBUF_EN_N   in     gate-line buffer drives VB
+LAT_EN, LAT_EN_N     in     latch bias on
+DET_EN, DET_EN_N     in     detector bias on
+OTA_EN, OTA_EN_N     in     OTA bias on
+ILAT                 out    100 nA into the latch core
+IDET                 out    100 nA into the resolve detector
+IOTA                 out    200 nA into the OTA
+===================  =====  ===================================================
 
 vinlog_idac: VDD, VSS, VB, EN0 to EN4, EN0_N to EN4_N, OUT. Group k carries
 1, 3, 12, 48 and 192 units for k = 0 to 4, and is on while c <= 4 - k.

@@ -11,12 +11,13 @@ signoff/pending.
 ======  ========  ==============================  ===========================  ==================================
 Ref     Severity  Failing case                    Fix                          Test or run
 ======  ========  ==============================  ===========================  ==================================
-R1      serious   a 1.0 V drop at gain 1.0 takes Summing node held at VCM;     amp bench prints x_min_v, the
-                  the summing node to -0.48 V and Cf holds VCM against VSS     lowest summing-node voltage, at
-                  junctions return 0.19 pC        in the sample phase          every gain and corner
-R2      serious   OTA switched on after Cs        OTA_EN at A-1, before Cs     ranging rows; amp bench runs the
-                  sampled moves 2 to 5 fC onto    samples                      real enable sequence (gain_err_pct)
-                  the floating node
+R1      serious   a 1.0 V drop at gain 1.0 takes  Summing node held at VCM,    amp bench prints x_min_v, the
+                  the summing node to -0.48 V     Cf holds VCM against VSS in  lowest summing-node voltage, at
+                  and junctions return 0.19 pC    the sample phase             every gain and corner
+R2      serious   OTA switched on after Cs        OTA_EN at A-1, before Cs     amp_gain_err holds the amplifier's
+                  sampled moves 2 to 5 fC onto    samples                      error within 0.25% at every gain,
+                  the floating node                                            0.4 and 1.2 V out; with OTA_EN at
+                                                                               A f it read -7.7 to -55.5%
 R3      serious   step thresholds exactly 4x      step up below 0.225 V, down  controller testbench, each boundary
                   apart make the current hunt     above 0.975 V (0.080 e-fold  with ratios 2% off both ways;
                   near 590 kOhm                   hysteresis)                  model sweep (pending)
@@ -31,8 +32,9 @@ R6      serious   1.5 mV offset sigma gives 3e-2  0.5 mV design target for     l
 R7      serious   count starts at a random        transfer and count start on  cal_residue at every corner
                   CLK_CNT phase, 1.4 counts of    the same gated CLK_CNT edge
                   error
-R8      serious   255 idle branches leak into     two series devices a group,  settle bench prints idle leakage at
-                  SENSE_P when hot                PMOS at L = 0.35 um          c = 4, 1.1 V, every corner
+R8      serious   255 idle branches leak into     two low-Vt PMOS switches in  settle bench prints idle leakage
+                  SENSE_P when hot                series a group, middle node  at c = 4, 1.1 V, every corner
+                                                  clamped to VSS while idle
 R9      serious   model's 1.62 V row used block   model runs its decks at      p_wrong prints the supply used
                   runs at other supplies          SIGNOFF_VDD                  (pending)
 R10     serious   a 32 MHz analog clock makes a   CLK_CNT is digital and       CPU seconds of each whole-circuit
@@ -68,6 +70,60 @@ R18     serious   the IDAC's turn-off charge      the buffer keeps the line    r
                   lands on the reference and      until max(A+1, L+2), after   G times the sampled drop (r_ohm)
                   drags VCM 25 mV; VOUT reads     the latch has regenerated
                   3.9% low at 10 kOhm
+R19     serious   MHOLDL and MHOLDR (0.15 um)     hold devices 1 um long       decision_landing, 10 dies at the
+                  leak onto the floating gates    (-0.43 to -0.07 counts)      fast corner at 1.62 and 1.98 V;
+                  when hot; the decision                                       the 0.15 um devices miss it
+                  residues landed -1.99 to +1.51
+                  counts from their thresholds
+                  (ff, 85 C, 10 dies)
+R20     serious   regular-Vt group switches stop  two low-Vt PMOS switches in  idac_compliance, sweep at c = 0
+                  conducting mid-window at 1.62   series a group, middle node  and c = 1 at every corner; the old
+                  V; the current fell 1.11% from  clamped to VSS while idle    switches miss it at slow and tt
+                  0.2 to 1.1 V on SENSE_P (slow,
+                  c = 0)
+R21     serious   with the real bias the T        MXO2 three widths in two     amp_gain_err missed at +0.295%
+                  switch on X left -0.2 mV on X   fingers, MXO1 and MXO3       (fast) before the fix; amp_pm
+                  at fast (+0.295% of gain        low-Vt
+                  error) and made a pole near 1
+                  MHz at slow (62.1 degrees);
+                  its PMOS half is off at slow
+                  and cold
+R22     minor     the OTA's open-loop gain of     kept, because with the       amp_gain_err, and loop_gain_db of
+                  2,500 to 4,000 gives a          offset auto-zeroed at VCM    amp_loop
+                  systematic gain error           the error is -0.113 to
+                                                  -0.017% against 0.25%
+R23     minor     the gate-line buffer is a       none needed, one pole at     gbuf_pm, loop broken at c = 0 and
+                  feedback amplifier whose        the line (about 90 degrees)  c = 4, every corner; 27.3 degrees
+                  margin was never measured                                    with 20 pF at the buffer output
+R24     minor     the gate-line buffer's 100 nA   kept, because with the tail  settle (idac_turn_on) and power
+                  idle tail is always on, a       gated the 10 kOhm drop read
+                  quarter of the idle current     3.4% high one tick after
+                                                  turn-on
+R25     serious   amp, amp_loop and latch_offset  every bench whose row        amp, amp_loop, latch_offset,
+                  ran from ideal IOTA, VCM and    depends on a bias            decision, logcal
+                  ILAT stand-ins                  instantiates vinlog_bias
+                                                  behind the bench's 100 nA
+R26     serious   amp_loop broke only the         13 loops: amplify at 0.4     amp_pm is the worst of them
+                  amplify loop at one output      and 1.2 V with and without
+                  level                           the ADC, and the unity-gain
+                                                  loop through AMP_XO
+R27     serious   R18 named a figure that no row  a row on the recovered       ranging_resistance; with the
+                  bounds; its case read VOUT      resistance within 1%         buffer's tail removed from the
+                  3.9% low                                                     controller it read -3.51% at 10
+                                                                               kOhm (tt)
+R28     minor     cal_residue judged one          three sample periods, one    logcal prints the worst count_err
+                  quantized count at 13.97 mV of  at each phase of CLK_CNT     and the unquantized count_err_fine
+                  residue                         against CLK_SEQ, 14.1 mV
+                                                  through the measured
+                                                  attenuation
+R29     minor     latch_offset ran L = 1 from an  the product's four-tick      latch_offset prints attenuation
+                  idle latch and divided by 27.5  conversion, attenuation      and last_step_uv
+                                                  measured with the tail held
+                                                  off, last step 0.6 uV
+R30     minor     make demo put 25 to 35 kOhm at  start from the current       unit tests at both window edges of
+                  6.4 uA and 500 to 563 kOhm at   whose decision window holds  every current
+                  0.4 uA, below the step          the drop
+                  threshold
 ======  ========  ==============================  ===========================  ==================================
 
 R14 and R15 came from the second reading of the plan. R14 was shown on the
@@ -77,3 +133,10 @@ R15 follows from the schedule alone, because the 2-tick slot leaves the second
 conversion no auto-zero tick of its own. R16 to R18 were found on the
 schematic in whole-circuit runs at tt; each changed the schedule, and the
 schedule as changed is the one in the design reference.
+
+R19 to R30 came from a review of the landed netlists and benches. Each new row
+was run on the circuit of its case: decision_landing on the latch with its
+0.15 um hold devices, idac_compliance on the regular-Vt switches, amp_gain_err
+on the unmended T switch and with OTA_EN moved to A f, gbuf_pm on a buffer with
+20 pF at its output, and ranging_resistance with the buffer's tail taken out of
+the controller.

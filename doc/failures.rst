@@ -93,6 +93,44 @@ is now 100 ns, so an output inside an accepted step is handed over with the
 rest of its delay and the step is not cut back. The outputs follow their clock
 edge by 100 ns, a constant that calibration removes from the counts.
 
+Hold devices leaked onto the floating gates
+-------------------------------------------
+
+MHOLDL and MHOLDR hold the latch gates at VDD while the latch is off. At
+L = 0.15 um they leaked about 0.7 nA each at the fast corner with the 0.34 V
+that lies across them while the gates float, and more on dies whose devices
+drew a low threshold. The leak moves a floating gate during regeneration, most
+for the small residues that regenerate longest. On ten dies at the fast corner
+the four decision residues landed -1.99 to +1.51 counts from their
+interpolated thresholds (decision bench, 1.62 and 1.98 V). At L = 1 um the
+same device leaks about 0.6 pA and the landings are -0.43 to -0.07 counts.
+
+IDAC switches out of compliance at 1.62 V
+-----------------------------------------
+
+With two regular-Vt transmission gates in series, at the slow corner the NMOS
+devices stopped conducting above 0.65 V on SENSE_P and the PMOS devices needed
+over 1.2 V of gate drive. The unit drains rose to 1.33 V and the current fell
+1.11% from 0.2 to 1.1 V (compliance bench, c = 0, 0.93% at c = 1, 0.51% at
+tt). Wider regular-Vt devices still left the drains at 1.25 V. The series
+switches are now low-Vt PMOS, and the change is 0.16% (slow), 0.20% (tt) and
+0.26% (fast).
+
+Two idle low-Vt PMOS switches in series, with their middle node floating,
+then leaked 461 nA into SENSE_P at the fast corner. An NMOS clamp now holds the
+middle node at VSS while the group is idle, and the idle leakage is -0.021 nA
+at the fast corner. With the unit-side switches 0.35 um long the idle groups
+drew 3.28 uA from VDD into the clamps at the fast corner. At 0.75 um they draw
+0.56 uA, and the idle current at tt is unchanged at 0.41 uA.
+
+Gated buffer tail kicked the reference
+--------------------------------------
+
+With the gate-line buffer's 100 nA idle tail removed, its input node drifted to
+VDD between samples, and restoring it at GBUF_PRE moved IBIAS by 48 mV and VCM
+by 16 mV. One tick after turn-on the 10 kOhm drop read 3.4% high (tt). The tail
+stays on.
+
 Latch and detector
 ------------------
 
@@ -138,7 +176,21 @@ Amplifier
 - ngspice's default gmin leaked about 1.2 pA into the
   floating summing node and drooped VOUT. The benches set gmin to 1e-15.
 - Low-Vt switches on X leaked when hot (0.011% of drift at the fast corner), so
-  the switches on X are minimum regular-Vt devices.
+  MXV1 and MXV2 are minimum regular-Vt devices. MXO1 is low-Vt, because the T
+  switch holds XM on VCM while it is open and no voltage lies across it. The
+  hold drift at the fast corner stays at 0.0019%.
+- With the amplifier on its real bias, the output read 0.295% high at gain 2.0
+  and 0.4 V out (fast). When AMP_XO fell, the T switch between X and OUT left
+  -0.2 mV on X, because at VCM = 0.54 V and 1.98 V the NMOS half had about 1 V
+  of overdrive and the PMOS half very little. MXO2 is now three widths in two
+  fingers. Its overlap charge grows with VDD as the channel charge of MXO1
+  does, so X moves by +0.12 to +0.16 mV at every corner, and the output error
+  is -0.113 to -0.017% over every gain, both output levels and every corner.
+- The unity-gain loop through AMP_XO had 62.1 degrees of phase margin at the
+  slow corner, against 86 degrees at tt. At VCM = 0.66 V, 1.62 V and -40 C the
+  regular-Vt NMOS halves of the T switch barely conducted and the PMOS halves
+  were off, so the switch and the 1 pF on X made a pole near 1 MHz. MXO1 and
+  MXO3 are now low-Vt, and the margin is 83.5 degrees.
 - DIBL at 1.98 V raised the amplifier current to 3.08 uA. A 25-unit tail and a
   longer device on the NMOS cascode line bring it to 2.94 uA.
 
@@ -156,3 +208,21 @@ Controller
   switched on the same edge at back-to-back conversions. A falling-edge
   register now takes over half a tick earlier; this rests on construction, as
   no zero- or unit-delay simulation shows such a hazard.
+
+Benches
+-------
+
+- The attenuation read from OUTL's step 80 ns after the transfer, with the
+  latch running, came out 27.0 at a 40 mV transfer and 27.3 from small drops
+  (tt). The transfer switch had not finished by then, and regeneration was
+  already pulling OUTL further. With the latch tail held off nothing
+  regenerates, and the step a microsecond after the transfer gives 27.18 for
+  drops from 50 to 900 mV. latch_offset measures it that way.
+- With transient steps of up to 1 us, the decision bench's 5 mV time moved by
+  about 100 ns (three counts) against steps of 0.1 us, and the residues landed
+  a count away from their thresholds at tt. The bench keeps steps of 0.1 us.
+- Trapezoidal integration rang on the compliance bench's 100 Ohm meter and gave
+  currents 8% off. The bench integrates with gear.
+- signoff sim simulates the netlists as last built, so a run made after a
+  schematic change and before make netlists judged the old circuit. Netlists
+  are rebuilt before every bench run.
