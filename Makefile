@@ -9,9 +9,9 @@ LEAVES := vinlog_bias vinlog_idac vinlog_latch_core vinlog_resolve vinlog_ota vi
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/vinlog.toml
 CORNER ?= tt
-TOOLS := xschem ngspice iverilog vvp yosys sta openroad signoff python3
+TOOLS := xschem ngspice iverilog vvp yosys sta openroad magic signoff python3
 
-.PHONY: all build netlists check-tools unit test signoff pending demo clean \
+.PHONY: all build netlists layout layout-picture check-tools unit test signoff pending demo clean \
 	bench-ranging bench-tracking bench-logcal bench-latch_offset bench-settle bench-amp \
 	bench-amp_loop bench-idac bench-power
 
@@ -25,7 +25,7 @@ check-tools:
 	@test -f $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice || \
 	  { echo "missing kit: sky130_fd_sc_hd under $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 
-build: netlists ctrl-cosim ctrl-syn
+build: netlists layout ctrl-cosim ctrl-syn
 
 netlists: $(NETLISTS)
 
@@ -39,6 +39,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | check-tools
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 $(BUILD)/xschem/vinlog_idac.spice: xschem/vinlog_idac_unit.sch xschem/vinlog_idac_unit.sym
+
+# the drawn latch core; Magic's log goes beside the GDS
+layout: $(BUILD)/layout/vinlog_latch_core.gds
+
+$(BUILD)/layout/vinlog_latch_core.gds: layout/vinlog_latch_core.tcl | check-tools
+	@mkdir -p $(@D)
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  $< < /dev/null > $(@D)/magic.log 2>&1
+	@grep -E '^vinlog_latch_core area' $(@D)/magic.log || \
+	  { rm -f $@; echo "magic wrote no layout, see $(@D)/magic.log" >&2; exit 1; }
+
+# the picture in doc/, from the GDS
+layout-picture: $(BUILD)/layout/vinlog_latch_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/vinlog_latch_core.png
 
 include mk/ctrl.mk
 

@@ -125,18 +125,18 @@ C {lab_pin.sym} 1220 30 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {matches MRSTL} 1240 20 0 0 0.2 0.2 {}
 T {attenuating capacitors} 1300 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -1000 0 0 {name=CATTL model=cap_mim_m3_1 W=30 L=30 MF=14 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -1000 0 0 {name=CATTL model=cap_mim_m3_1 W=29.33 L=29.33 MF=7 spiceprefix=X}
 C {lab_pin.sym} 1300 -1030 0 0 {name=l85 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 1300 -970 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {with CTRIM, C_S and 0.44 pF of devices and wire: 27.5 x C_S} 1340 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1000 0 0 {name=CTRIM model=cap_mim_m3_1 W=16.6 L=16.6 MF=1 spiceprefix=X}
+T {with CATTL2 stacked over it, CTRIM and C_S: 27.5 x C_S extracted} 1340 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1000 0 0 {name=CTRIM model=cap_mim_m3_1 W=24.47 L=24.47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -1030 0 0 {name=l87 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 1700 -970 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {trims OUTL to 27.45 pF} 1740 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CATTR model=cap_mim_m3_1 W=30 L=30 MF=15 spiceprefix=X}
+T {with CTRIM2, trims extracted OUTL to 29.2 pF} 1740 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CATTR model=cap_mim_m3_1 W=29.33 L=29.33 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2100 -1030 0 0 {name=l89 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 2100 -970 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {balances OUTL within 1%} 2140 -970 0 0 0.2 0.2 {}
+T {with CATTR2, balances extracted OUTL within 1%} 2140 -970 0 0 0.2 0.2 {}
 T {C_S, 8 units of 125 fF} 1300 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=CS0 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -730 0 0 {name=l91 sig_type=std_logic lab=TOP}
@@ -255,36 +255,12 @@ C {lab_pin.sym} 3280 0 0 0 {name=l160 sig_type=std_logic lab=LAT_SN7_N}
 C {lab_pin.sym} 3320 -30 0 0 {name=l161 sig_type=std_logic lab=SENSE_N}
 C {lab_pin.sym} 3320 0 0 0 {name=l162 sig_type=std_logic lab=VDD}
 T {passes the upper half of the range} 3340 20 0 0 0.2 0.2 {}
-T {wire estimates} 0 200 0 0 0.2 0.2 {}
-C {capa.sym} 0 300 0 0 {name=CW0 m=1 value=50f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 270 0 0 {name=l163 sig_type=std_logic lab=OUTL}
-C {lab_pin.sym} 0 330 0 0 {name=l164 sig_type=std_logic lab=VSS}
-T {wire estimate} 20 330 0 0 0.2 0.2 {}
-C {capa.sym} 200 300 0 0 {name=CW1 m=1 value=50f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 200 270 0 0 {name=l165 sig_type=std_logic lab=OUTR}
-C {lab_pin.sym} 200 330 0 0 {name=l166 sig_type=std_logic lab=VSS}
-T {wire estimate} 220 330 0 0 0.2 0.2 {}
-C {capa.sym} 400 300 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 270 0 0 {name=l167 sig_type=std_logic lab=GATEL}
-C {lab_pin.sym} 400 330 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {wire estimate} 420 330 0 0 0.2 0.2 {}
-C {capa.sym} 600 300 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 270 0 0 {name=l169 sig_type=std_logic lab=GATER}
-C {lab_pin.sym} 600 330 0 0 {name=l170 sig_type=std_logic lab=VSS}
-T {wire estimate} 620 330 0 0 0.2 0.2 {}
-C {capa.sym} 800 300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 270 0 0 {name=l171 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 800 330 0 0 {name=l172 sig_type=std_logic lab=VSS}
-T {wire estimate} 820 330 0 0 0.2 0.2 {}
-C {capa.sym} 1000 300 0 0 {name=CW5 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 270 0 0 {name=l173 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 1000 330 0 0 {name=l174 sig_type=std_logic lab=VSS}
-T {wire estimate} 1020 330 0 0 0.2 0.2 {}
-C {capa.sym} 1200 300 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 270 0 0 {name=l175 sig_type=std_logic lab=BOT0}
-C {lab_pin.sym} 1200 330 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {wire estimate} 1220 330 0 0 0.2 0.2 {}
-C {capa.sym} 1400 300 0 0 {name=CW7 m=1 value=30f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1400 270 0 0 {name=l177 sig_type=std_logic lab=BOT7}
-C {lab_pin.sym} 1400 330 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {wire estimate} 1420 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 -1000 0 0 {name=CATTL2 model=cap_mim_m3_2 W=29.33 L=29.33 MF=7 spiceprefix=X}
+C {lab_pin.sym} 1500 -1030 0 0 {name=l400 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -970 0 0 {name=l401 sig_type=std_logic lab=OUTL}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1900 -1000 0 0 {name=CTRIM2 model=cap_mim_m3_2 W=24.47 L=24.47 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -1030 0 0 {name=l402 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 -970 0 0 {name=l403 sig_type=std_logic lab=OUTL}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2300 -1000 0 0 {name=CATTR2 model=cap_mim_m3_2 W=29.33 L=29.33 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2300 -1030 0 0 {name=l404 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2300 -970 0 0 {name=l405 sig_type=std_logic lab=OUTR}
