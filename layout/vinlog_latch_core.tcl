@@ -1,6 +1,5 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vinlog_latch_core.tcl
-# Units of the attenuating array are LAT_UNIT um square, the trim pair
-# LAT_TRIM um; the schematic must carry the same sizes.
+# LAT_UNIT and LAT_TRIM are the sides of the attenuating units and of the trim
+# pair in um; the schematic carries the same sizes.
 
 foreach {name value} {LAYOUT_DIR build/layout LAT_UNIT 29.33 LAT_TRIM 24.47} {
     if {[info exists env($name)]} {set $name $env($name)} else {set $name $value}
@@ -24,8 +23,7 @@ proc vwire {layer x y1 y2 {width 0.2}} {
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-# vias from layer low to layer high, pads first; lower pads are stretched
-# along y so that neighbouring strips keep their spacing
+# via stacks: pads go first, and lower pads stretch along y to clear the next strip
 proc stack {x y low high} {
     set levels {m1 via1 0.13 0 m2 via2 0.14 0.05 m3 via3 0.16 0.05 m4 via4 0.59 0.21 m5}
     set first [lsearch $levels $low]
@@ -47,7 +45,7 @@ proc port_label {name layer x y} {
     port make
 }
 
-# device cells from the kit's generators, placed by their origin
+# kit device generators
 proc device {model args} {
     global cells
     set key [list $model {*}$args]
@@ -71,10 +69,10 @@ proc mim {kind size x y {flipped 0}} {
 }
 
 # rows and channels
-# A row device is {model w l nf left right gate}; its strips alternate left
-# and right nets. Strips drop on m2 to the upper tracks of the channel below,
-# gates rise to the lower tracks of the channel above, and the tracks (m3) run
-# out to each net's joiners (m2) at the sides.
+# A row device is {model w l nf left right gate}, its strips alternating left
+# and right. Strips drop on m2 to the upper tracks (m3) of the channel below,
+# gates rise to the lower tracks of the channel above, and every track runs out
+# to its net's joiners (m2) at the sides.
 proc channel {name groups} {
     global cursor track taps
     foreach {group nets} $groups {
@@ -123,6 +121,8 @@ proc row {below above gap devices} {
             stack $strip $y m1 m2
             stub $strip $y $below,sd,[expr {$k % 2 ? $right : $left}]
         }
+        # gate contacts as the generator places them; the unused lower one of a
+        # short device is under the m1 minimum area, so it gets a patch too
         if {[string match p* $model]} {set space 0.205} else {set space 0.16}
         set pad [expr {$y + $w / 2.0 + $space}]
         set first [expr {$middle + (0.5 - $nf / 2.0) * $pitch}]
@@ -136,9 +136,7 @@ proc row {below above gap devices} {
     set cursor [expr {$y + $tall / 2.0 + 0.85}]
 }
 
-# sampling capacitor: eight units and two dummies in one row, unit 0 in the
-# middle; top plates rise to TOP, bottom plates leave on m2 from the m3 beside
-# each plate
+# sampling capacitor, unit 0 in the middle, dummies at the ends
 set sample 7.75
 set pitch [expr {$sample + 3.0}]
 set cursor 0
@@ -186,8 +184,7 @@ row b1 b2 0.6 {
 }
 channel b2 {g {LAT_ST_N LAT_SP_N LAT_SC0_N LAT_SN0_N LAT_SC7_N LAT_SN7_N} ntap {-60 -40 VDD {-31}}}
 
-# latch: tail, inverters and their switches, mirrored about x = 0, inverter
-# halves in ABBA order, dummies at the row ends
+# latch, mirrored about x = 0, inverter halves in ABBA order, dummies at the row ends
 set origin 0
 set cursor $base
 channel c0 {ptap {-25.5 25.5 VSS {-28.5 28.5}} sd {VSS TAIL ILAT}}
@@ -254,8 +251,7 @@ foreach {side x1 x2} {0 -12.6 12.6 1 -60.6 -39.4} {
     rect nwell $x1 [expr {[lindex $ys 0] - 0.6}] $x2 [expr {[lindex $ys end] + 0.6}]
 }
 
-# coupling capacitors, one above the other and mirrored: CCL's top plate meets
-# GATEL on the left and its bottom plate OUTR on the right, CCR the reverse
+# coupling capacitors, mirrored one above the other
 set couple 25
 set ccr_y [expr {$cursor + 2 + $couple / 2.0}]
 set ccl_y [expr {$ccr_y + $couple + 2.5}]
@@ -271,9 +267,10 @@ foreach {y side gate out} [list $ccl_y 1 GATEL OUTR $ccr_y -1 GATER OUTL] {
 }
 set cursor [expr {$ccl_y + $couple / 2.0 + 2}]
 
-# attenuating capacitors: stacked m3_1 and m3_2 units on OUTL or OUTR by
-# column, the trim pair in OUTL's last site. m3 and m5 plates are VSS, m4 the
-# signal between them.
+# attenuating capacitors, m3_2 stacked over m3_1, trim pair in OUTL's last site
+# The m3 and m5 plates are VSS and m4 is the signal between them. Each m3_2
+# sits 0.2 um left of its m3_1, so that the m3_1 contact strip keeps 1.34 um
+# from the upper cap.
 set columns {OUTL OUTR OUTR OUTL}
 set pitch_x [expr {$LAT_UNIT + 8.2}]
 set pitch_y [expr {$LAT_UNIT + 2.5}]
