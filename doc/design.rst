@@ -75,8 +75,8 @@ vinlog_idac         xschem  256 cascoded PMOS units of 100 nA in cumulative
                             groups of 1, 3, 12, 48 and 192, two series
                             low-Vt PMOS switches a group with the middle
                             node clamped while idle
-vinlog_latch_core   xschem  C_S of 8 units with bottom-plate switches,
-                            attenuating capacitors, capacitively coupled
+vinlog_latch_core   xschem, C_S of 8 units with bottom-plate switches,
+                    Magic   attenuating capacitors, capacitively coupled
                             auto-zeroed inverters with a starved tail
 vinlog_resolve      xschem  differential detector starved from IDET, gain
                             stage, inverter and AND with DET_EN
@@ -144,6 +144,43 @@ The detector compares INR against INL differentially and trips when INR
 exceeds INL by about 100 mV, so only a resolution in the direction the residue
 drives raises DONE. A single-ended detector had given count errors of 1.6
 counts from the common-mode step of the residue.
+
+Latch core layout
+~~~~~~~~~~~~~~~~~
+
+The latch core is drawn by one Magic Tcl script (layout/vinlog_latch_core.tcl)
+from the kit's device generators, and is 148.4 by 263.2 um (39,042 um2).
+Sources and drains drop on metal 2 to metal 3 tracks, and gates rise to tracks
+above each row. The inverters are split in halves in ABBA order with dummies at
+the row ends, and their single-finger switches are mirrored about the latch
+axis. CCL and CCR are mirrored one above the other. C_S is one row of eight
+units and two dummies, with unit 0 in the middle. The attenuating capacitors are
+cap_mim_m3_2 stacked over cap_mim_m3_1, with both outer plates on VSS and the
+latch node on metal 4 between them, in 16 sites in columns OUTL, OUTR, OUTR,
+OUTL, so both nodes see the same gradient. CATTL and CATTR are 14 and 16 units
+of 29.33 um, and the CTRIM pair of 24.47 um sets the extracted OUTL to 27.5
+times C_S.
+
+Magic's extraction counts the metal overlap inside each MIM plate as wiring,
+about 150 fF a stacked site, and the trim is set to that extraction, which is
+the netlist that every bench simulates. If the overlap is in fact shielded by
+the plates, the attenuation in silicon is about 4% lower, an error that the
+calibration removes from the counts.
+
+The balance bench (configuration vinlog_latch_core) measures the node
+capacitances at 100 kHz in the transfer state with the tail held off (tt).
+
+==========================  =======================  ==========  =========
+Figure                      Schematic, wire          Schematic   Extracted
+                            estimates, 30 um units
+==========================  =======================  ==========  =========
+OUTL total                  27.15 pF                 27.81 pF    29.20 pF
+OUTR total                  27.38 pF                 27.86 pF    29.22 pF
+TOP (C_S with its wiring)   1.021 pF                 1.001 pF    1.074 pF
+C_S                         0.9985 pF                0.9985 pF   1.062 pF
+Attenuation                 27.19                    27.86       27.50
+Balance of OUTL and OUTR    -0.86%                   -0.18%      -0.06%
+==========================  =======================  ==========  =========
 
 Amplifier
 ~~~~~~~~~

@@ -124,6 +124,10 @@ R30     minor     make demo put 25 to 35 kOhm at  start from the current       u
                   6.4 uA and 500 to 563 kOhm at   whose decision window holds  every current
                   0.4 uA, below the step          the drop
                   threshold
+R31     serious   OUTL and OUTR become unequal    common-centroid columns of   latch_balance within 1% at every
+                  once the layout adds its        stacked MIM, trim set to     corner (configuration
+                  parasitics, and an unbalanced   the extraction (-0.06% at    vinlog_latch_core); a trim pair
+                  pair shifts the residue         tt)                          drawn at 20 um read -2.92%
 ======  ========  ==============================  ===========================  ==================================
 
 R14 and R15 came from the second reading of the plan. R14 was shown on the
@@ -134,9 +138,11 @@ conversion no auto-zero tick of its own. R16 to R18 were found on the
 schematic in whole-circuit runs at tt; each changed the schedule, and the
 schedule as changed is the one in the design reference.
 
-R19 to R30 came from a review of the landed netlists and benches. Each new row
+R19 to R31 came from a review of the landed netlists and benches. Each new row
 was run on the circuit of its case: decision_landing on the latch with its
 0.15 um hold devices, idac_compliance on the regular-Vt switches, amp_gain_err
 on the unmended T switch and with OTA_EN moved to A f, gbuf_pm on a buffer with
-20 pF at its output, and ranging_resistance with the buffer's tail taken out of
-the controller.
+20 pF at its output, ranging_resistance with the buffer's tail taken out of
+the controller, and latch_balance on a layout with its trim pair drawn small.
+The planted layout fault, one C_S unit's bottom plate on unit 0's switches, is
+caught by LVS.

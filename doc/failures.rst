@@ -151,6 +151,15 @@ Latch and detector
 - Unequal detector input devices kicked OUTL 1.5 mV more than OUTR when
   DET_EN switched the detector on. The input devices are equal and the skew
   sits in the mirror.
+- With attenuating units of 28.9 um and a 24 um trim pair, the extracted
+  attenuation was 26.72 at tt (OUTL 28.37 pF, C_S 1.062 pF). Magic counts the
+  metal overlap inside each MIM plate as wiring (about 150 fF a stacked site),
+  and the plate wiring adds about 6% to C_S. The units are now 29.33 um and
+  the trim pair 24.47 um, which gives 27.50.
+- Measured at 1 MHz, the balance bench read C_S as 0.89 pF at the slow corner
+  and the balance as -0.98%, because the transfer gate's resistance at
+  mid-rail, 1.62 V and -40 C was no longer small against C_S's reactance. The
+  bench measures at 100 kHz (slow: C_S 1.20 pF, balance -0.02%).
 - The detector output rose at DET_EN before IDET had settled, so DONE came
   within 0.12 us. That node is now held low while the detector is disabled.
 - A single W = 12 um tail against a diode of another size gave another mirror

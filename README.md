@@ -95,9 +95,10 @@ The project needs `signoff`, the sign-off command of this machine, which
 judges every row of the specification over the corners. Its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item stands in signoff/pending. Besides it: ngspice 45 with XSPICE
-d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA and OpenROAD with its flow
-scripts, the sky130A kit under PDK_ROOT (sky130_fd_pr and sky130_fd_sc_hd), GNU
-make and Python 3 with NumPy.
+d_cosim, xschem, Magic (the latch core's layout, and with netgen and KLayout
+its DRC, LVS and extraction through signoff), Icarus Verilog, Yosys, OpenSTA and
+OpenROAD with its flow scripts, the sky130A kit under PDK_ROOT (sky130_fd_pr and
+sky130_fd_sc_hd), GNU make and Python 3 with NumPy 2.4.6.
 
 ## Running
 
@@ -106,10 +107,11 @@ On a fresh clone:
     python3 -m pip install -r requirements.txt
     make test
 
-`make test` builds the netlists, the controller's co-simulation model and its
-synthesised netlist, runs the unit tests of the project's own measurements,
-then `signoff run` on every configuration in signoff/, and prints
-signoff/pending. `.ci/run` does the same on a CI machine, installing what it
+`make test` builds the netlists, the latch core's layout, the controller's
+co-simulation model and its synthesised netlist, runs the unit tests of the
+project's own measurements, then `signoff run` on every configuration in
+signoff/ (vinlog.toml for the whole IP, vinlog_latch_core.toml for the drawn
+core's DRC, LVS and extraction), and prints signoff/pending. `.ci/run` does the same on a CI machine, installing what it
 needs first. Its last run on a clean clone with an empty HOME took 25 min 11 s
 on 8 cores; doc/cpu_time.rst lists the time of each bench.
 
@@ -118,7 +120,9 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make demo R=320k` | one conversion of a sensor (10 kOhm to 10 MOhm) at tt with the whole circuit; prints RANGE, VOUT and the recovered resistance |
-| `make bench-NAME CORNER=tt` | one bench at one corner (ranging, tracking, logcal, latch_offset, settle, amp, amp_loop, idac, power) |
+| `make bench-NAME CORNER=tt` | one bench at one corner (ranging, tracking, logcal, latch_offset, decision, settle, compliance, gbuf_loop, amp, amp_loop, idac, power) |
+| `make layout`, `make layout-picture` | the latch core's GDS from its Magic Tcl script, with its area; its picture in doc/ |
+| `make -j4 crossings` | each block's bench at the crossings of the ranges, written to doc/crossings.rst (not part of `make test`) |
 | `make ctrl-tb`, `make ctrl-reset` | the controller's testbench and reset test in Icarus |
 | `make logic-power` | the controller's power from its synthesised netlist with simulated activity |
 | `make ctrl-flow` | the controller through the stock OpenROAD flow, timed at the slow and fast corners |
@@ -130,10 +134,11 @@ Other targets:
 |---|---|
 | xschem/ | leaf cells: vinlog_bias, vinlog_idac (with vinlog_idac_unit), vinlog_latch_core, vinlog_resolve, vinlog_ota, vinlog_sccap |
 | spice/ | vinlog_scamp, vinlog_analog, vinlog (with the controller), vinlog_ctrl_xspice |
+| layout/ | the latch core's Magic Tcl script and its picture script |
 | rtl/ | vinlog_ctrl.sv, the controller |
 | benches/ | ngspice decks, their post-processing and the power sum |
 | tb/ | the controller's testbenches |
 | syn/ | synthesis, logic power and flow scripts |
-| signoff/ | the configuration, the project's copy of the locked limits, the open list |
+| signoff/ | the configurations, the project's copy of the locked limits, the open list, and the crossings' corners |
 | tests/ | unit tests of the measurements, their cases, planted faults |
-| doc/ | design reference, design review, design failures, CPU times |
+| doc/ | design reference, design review, design failures, CPU times, crossings, the latch core's layout picture |
