@@ -75,7 +75,7 @@ vinlog_idac         xschem  256 cascoded PMOS units of 100 nA in cumulative
                             groups of 1, 3, 12, 48 and 192, two series
                             low-Vt PMOS switches a group with the middle
                             node clamped while idle
-vinlog_latch_core   xschem, C_S of 8 units with bottom-plate switches,
+vinlog_latch_core   xschem  C_S of 8 units with bottom-plate switches,
                     Magic   attenuating capacitors, capacitively coupled
                             auto-zeroed inverters with a starved tail
 vinlog_resolve      xschem  differential detector starved from IDET, gain
