@@ -38,9 +38,9 @@ acnt cntctl clk_cnt cnt_osc
 
 * a sensor drop at c = 2 behind the sensor's impedance, Kelvin return; the drop
 * gives 14.1 mV of residue through the attenuation that latch_offset measures
-* with the tail held off on the extracted core (27.51 at tt, 27.11 at slow,
-* 28.17 at fast), chosen by temperature
-bdrop dropp 0 v={14.1m*(temper < 0 ? 27.11 : (temper > 50 ? 28.17 : 27.51))}
+* with the tail held off on the extracted core (27.52 at tt, 27.09 at slow,
+* 28.15 at fast), chosen by temperature
+bdrop dropp 0 v={14.1m*(temper < 0 ? 27.09 : (temper > 50 ? 28.15 : 27.52))}
 rsens dropp sp 240k
 csens sp 0 2p
 rkel 0 sn 10

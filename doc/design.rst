@@ -149,7 +149,7 @@ Latch core layout
 ~~~~~~~~~~~~~~~~~
 
 The latch core is drawn by one Magic Tcl script (layout/vinlog_latch_core.tcl)
-from the kit's device generators, and is 148.4 by 263.2 um (39,042 um2).
+from the kit's device generators, and covers 38,861 um2.
 Sources and drains drop on metal 2 to metal 3 tracks, and gates rise to tracks
 above each row. The inverters are split in halves in ABBA order with dummies at
 the row ends, and their single-finger switches are mirrored about the latch
@@ -158,8 +158,11 @@ units and two dummies, with unit 0 in the middle. The attenuating capacitors are
 cap_mim_m3_2 stacked over cap_mim_m3_1, with both outer plates on VSS and the
 latch node on metal 4 between them, in 16 sites in columns OUTL, OUTR, OUTR,
 OUTL, so both nodes see the same gradient. CATTL and CATTR are 14 and 16 units
-of 29.33 um, and the CTRIM pair of 24.47 um sets the extracted OUTL to 27.5
-times C_S.
+of 29.22 um, and the CTRIM pair of 24.34 um sets the extracted OUTL to 27.5
+times C_S. The tracks of the C_S row keep a VSS track between TOP and the
+bottom-plate tracks, and BOT0 and BOT7 away from TOP and OUTL, so that each
+unit's bottom plate couples to the latch input in proportion to its share of
+C_S.
 
 Magic's extraction counts the metal overlap inside each MIM plate as wiring,
 about 150 fF a stacked site, and the trim is set to that extraction, which is
@@ -174,13 +177,16 @@ capacitances at 100 kHz in the transfer state with the tail held off (tt).
 Figure                      Schematic, wire          Schematic   Extracted
                             estimates, 30 um units
 ==========================  =======================  ==========  =========
-OUTL total                  27.15 pF                 27.81 pF    29.20 pF
-OUTR total                  27.38 pF                 27.86 pF    29.22 pF
-TOP (C_S with its wiring)   1.021 pF                 1.001 pF    1.074 pF
-C_S                         0.9985 pF                0.9985 pF   1.062 pF
-Attenuation                 27.19                    27.86       27.50
+OUTL total                  27.15 pF                 27.61 pF    28.98 pF
+OUTR total                  27.38 pF                 27.66 pF    29.00 pF
+TOP (C_S with its wiring)   1.021 pF                 1.001 pF    1.075 pF
+C_S                         0.9985 pF                0.9985 pF   1.054 pF
+Attenuation                 27.19                    27.65       27.50
 Balance of OUTL and OUTR    -0.86%                   -0.18%      -0.06%
 ==========================  =======================  ==========  =========
+
+At the slow and fast corners the extracted attenuation is 27.15 and 27.95, with
+balances of -0.01% and -0.12%.
 
 Amplifier
 ~~~~~~~~~

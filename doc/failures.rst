@@ -156,6 +156,15 @@ Latch and detector
   metal overlap inside each MIM plate as wiring (about 150 fF a stacked site),
   and the plate wiring adds about 6% to C_S. The units are now 29.33 um and
   the trim pair 24.47 um, which gives 27.50.
+- On the first extracted layout the decision residues landed up to +1.88
+  counts from their thresholds at tt (decision bench, +1.38 counts for the
+  14.1 mV residue in logcal), against 0.03 counts on the schematic. The BOT0
+  track ran beside the TOP track, and the OUTL track beside BOT0, so unit 0
+  coupled 13.7 fF to TOP and 1.5 fF to OUTL against 6.8 fF and 0.07 fF for
+  each BOT7 unit. The 5 mV residue was 5.5% more than an eighth of the 40 mV
+  one, which bends the interpolation. A VSS track now separates TOP from the
+  bottom-plate tracks, and BOT0 and BOT7 lie beyond the other nets, which
+  leaves unit 0 about 1% over its share.
 - Measured at 1 MHz, the balance bench read C_S as 0.89 pF at the slow corner
   and the balance as -0.98%, because the transfer gate's resistance at
   mid-rail, 1.62 V and -40 C was no longer small against C_S's reactance. The

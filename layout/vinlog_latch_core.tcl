@@ -1,7 +1,7 @@
 # LAT_UNIT and LAT_TRIM are the sides of the attenuating units and of the trim
 # pair in um; the schematic carries the same sizes.
 
-foreach {name value} {LAYOUT_DIR build/layout LAT_UNIT 29.33 LAT_TRIM 24.47} {
+foreach {name value} {LAYOUT_DIR build/layout LAT_UNIT 29.22 LAT_TRIM 24.34} {
     if {[info exists env($name)]} {set $name $env($name)} else {set $name $value}
 }
 drc off
@@ -157,7 +157,7 @@ foreach net {VSS BOT7 BOT7 BOT7 BOT7 BOT0 BOT7 BOT7 BOT7 VSS} k {0 1 2 3 4 5 6 7
     stub [expr {$right + 0.8}] $row_y b0,g,$net
 }
 set cursor [expr {$top_y + 0.5}]
-channel b0 {g {TOP BOT0 BOT7 VSS} ptap {-60 -40 VSS {-28.5}} sd {TOP OUTL BOT0 BOT7 SENSE_P VCAL SENSE_N}}
+channel b0 {g {TOP VSS BOT0 BOT7} ptap {-60 -40 VSS {-28.5}} sd {TOP OUTL SENSE_P VCAL SENSE_N BOT0 BOT7}}
 set base $cursor
 
 # sampling switches
@@ -172,7 +172,7 @@ row b0 b1 0.6 {
     {nfet_01v8_lvt 1 0.15 1 BOT7 SENSE_N LAT_SN7}
 }
 channel b1 {g {LAT_ST LAT_SP LAT_SC0 LAT_SN0 LAT_SC7 LAT_SN7} ptap {-60 -40 VSS {-28.5}}
-    ntap {-60 -40 VDD {-31}} sd {TOP OUTL BOT0 BOT7 SENSE_P VCAL SENSE_N}}
+    ntap {-60 -40 VDD {-31}} sd {TOP OUTL SENSE_P VCAL SENSE_N BOT0 BOT7}}
 row b1 b2 0.6 {
     {pfet_01v8_lvt 0.42 0.35 1 TOP OUTL LAT_ST_N}
     {pfet_01v8_lvt 0.42 0.35 1 BOT0 SENSE_P LAT_SP_N}
@@ -316,7 +316,7 @@ foreach x {-28.5 28.5} {
 
 # wiring
 set joiners {
-    b {TOP -63 BOT0 -64.5 BOT7 -66 OUTL -33 SENSE_P -34.5 VCAL -36 SENSE_N -37.5 VSS -28.5}
+    b {TOP -63 BOT0 -66 BOT7 -67.5 OUTL -33 SENSE_P -34.5 VCAL -36 SENSE_N -37.5 VSS {-28.5 -64.5}}
     c {OUTL {-15 -33} GATEL -16.5 VDD {-18 18 -31} TAIL -27 VSS {-28.5 28.5} OUTR 15 GATER 16.5 ILAT 27}
 }
 foreach item $stubs {

@@ -125,15 +125,15 @@ C {lab_pin.sym} 1220 30 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {matches MRSTL} 1240 20 0 0 0.2 0.2 {}
 T {attenuating capacitors} 1300 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -1000 0 0 {name=CATTL model=cap_mim_m3_1 W=29.33 L=29.33 MF=7 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -1000 0 0 {name=CATTL model=cap_mim_m3_1 W=29.22 L=29.22 MF=7 spiceprefix=X}
 C {lab_pin.sym} 1300 -1030 0 0 {name=l85 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 1300 -970 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {with CATTL2 stacked over it, CTRIM and C_S: 27.5 x C_S extracted} 1340 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1000 0 0 {name=CTRIM model=cap_mim_m3_1 W=24.47 L=24.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1000 0 0 {name=CTRIM model=cap_mim_m3_1 W=24.34 L=24.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -1030 0 0 {name=l87 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 1700 -970 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {with CTRIM2, trims extracted OUTL to 29.2 pF} 1740 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CATTR model=cap_mim_m3_1 W=29.33 L=29.33 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CATTR model=cap_mim_m3_1 W=29.22 L=29.22 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2100 -1030 0 0 {name=l89 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 2100 -970 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {with CATTR2, balances extracted OUTL within 1%} 2140 -970 0 0 0.2 0.2 {}
@@ -255,12 +255,12 @@ C {lab_pin.sym} 3280 0 0 0 {name=l160 sig_type=std_logic lab=LAT_SN7_N}
 C {lab_pin.sym} 3320 -30 0 0 {name=l161 sig_type=std_logic lab=SENSE_N}
 C {lab_pin.sym} 3320 0 0 0 {name=l162 sig_type=std_logic lab=VDD}
 T {passes the upper half of the range} 3340 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 -1000 0 0 {name=CATTL2 model=cap_mim_m3_2 W=29.33 L=29.33 MF=7 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 -1000 0 0 {name=CATTL2 model=cap_mim_m3_2 W=29.22 L=29.22 MF=7 spiceprefix=X}
 C {lab_pin.sym} 1500 -1030 0 0 {name=l400 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 -970 0 0 {name=l401 sig_type=std_logic lab=OUTL}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1900 -1000 0 0 {name=CTRIM2 model=cap_mim_m3_2 W=24.47 L=24.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1900 -1000 0 0 {name=CTRIM2 model=cap_mim_m3_2 W=24.34 L=24.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -1030 0 0 {name=l402 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 -970 0 0 {name=l403 sig_type=std_logic lab=OUTL}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 2300 -1000 0 0 {name=CATTR2 model=cap_mim_m3_2 W=29.33 L=29.33 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2300 -1000 0 0 {name=CATTR2 model=cap_mim_m3_2 W=29.22 L=29.22 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2300 -1030 0 0 {name=l404 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 -970 0 0 {name=l405 sig_type=std_logic lab=OUTR}
