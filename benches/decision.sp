@@ -1,10 +1,10 @@
 vinlog decision: where the four decision residues land against their thresholds
 
 .param tick=13.0208333u edge=2n transfer=50n gap={tick}
-.param s0=2u s1={s0+4*tick} s2={s1+4*tick} s3={s2+4*tick}
+.param s2=2u s3={s2+4*tick}
 + s4={s3+4*tick+gap} s5={s4+4*tick+gap} s6={s5+4*tick+gap} s7={s6+4*tick+gap}
 .csparam tick={tick} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} half={vdd/2}
-.option reltol=1e-5 gmin=1e-15
+.option klu reltol=1e-5 gmin=1e-15
 
 * one conversion of four ticks (L = 2): a sample of the sensor drop, or a
 * calibration with unit 0 (cal0) or every unit (cal7) on VCAL and the rest on
@@ -33,12 +33,10 @@ vdrop drop_o drop_i pwl(0 0 {start} 0 {start+200n} {drop} {start+2.5*tick} {drop
 + {start+2.5*tick+200n} 0)
 .ends
 
-* start-up calibration pair as the controller alternates them, then the drops
+* a 5 mV and a 40 mV calibration as the controller alternates them, then the drops
 * of the four thresholds (fractions 243, 538, 709 and 965 of 1024 of the log span
 * from 5 to 40 mV of residue, 40 mV being VCAL through every unit), each after idle
-xcal5a 0 a1 0 a2 0 a3 0 a4 0 a5 0 a6 0 a7 0 a8 0 a9 0 a10 conversion start={s0} cal0=1 hold7=1
-xcal40a a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7 a8 b8 a9 b9 a10 b10 conversion start={s1} cal0=1 cal7=1
-xcal5 b1 c1 b2 c2 b3 c3 b4 c4 b5 c5 b6 c6 b7 c7 b8 c8 b9 c9 b10 c10 conversion start={s2} cal0=1 hold7=1
+xcal5 0 c1 0 c2 0 c3 0 c4 0 c5 0 c6 0 c7 0 c8 0 c9 0 c10 conversion start={s2} cal0=1 hold7=1
 xcal40 c1 d1 c2 d2 c3 d3 c4 d4 c5 d5 c6 d6 c7 d7 c8 d8 c9 d9 c10 d10 conversion start={s3} cal0=1 cal7=1
 xup d1 e1 d2 e2 d3 e3 d4 e4 d5 e5 d6 e6 d7 e7 d8 e8 d9 e9 d10 e10 conversion start={s4} sample=1
 + drop={1.1*exp(log(8)*243/1024)/8}
