@@ -1,9 +1,9 @@
-vinlog settle: sensor node at 10 MOhm with 2 pF, idle leakage, IDAC turn-on at 10 kOhm
+vinlog settle: sensor node at 10 MOhm with 2 pF, IDAC turn-on at 10 kOhm
 .include $ROOT/spice/vinlog_scamp.spice
 .include $ROOT/spice/vinlog_analog.spice
 
 .param tick=13.0208u t0=40u
-.param rsens=10meg rfix=1e15 vfix=1.1
+.param rsens=10meg
 .param g1=0 g2=0 g3=0 g4=0 ton=600u
 .csparam tick={tick}
 .csparam t0={t0}
@@ -21,10 +21,6 @@ rsens sp sn {rsens}
 csens sp sn 2p
 rret sn 0 1
 rsense_n sn snk 10
-* leakage fixture, open unless rfix is small
-vfix fix 0 {vfix}
-vmeter fixm fix 0
-rfixture sp fixm {rfix}
 
 xa vdd 0 ib vcal sp snk vout clk rst ri2 ri1 ri0 r3 r2 r1 r0 valid step cal
 + clk_c rst_c ri2_c ri1_c ri0_c done_c
@@ -79,7 +75,7 @@ vcf0 cf0 0 0
 .option klu
 .control
 set num_threads=1
-save v(sp) v(sn) i(vmeter)
+save v(sp) v(sn)
 
 * sensor settling at c = 4
 tran 0.5u 700u
@@ -101,20 +97,6 @@ reset
 tran 0.2u 400u
 wrdata settle_c0.txt v(sp)-v(sn)
 
-* idle leakage into SENSE_P held at 1.1 V, every line low
-reset
-alterparam rsens=1e15
-alterparam rfix=1
-alterparam t0=10
-alterparam g1=0
-alterparam g2=0
-alterparam g3=0
-alterparam g4=0
-reset
-tran 1u 20u
-meas tran ileak avg i(vmeter) from=10u to=20u
-let ileak_na = ileak*1e9
-print ileak_na
 rusage
 .endc
 .end

@@ -32,9 +32,9 @@ R6      serious   1.5 mV offset sigma gives 3e-2  0.5 mV design target for     l
 R7      serious   count starts at a random        transfer and count start on  cal_residue at every corner
                   CLK_CNT phase, 1.4 counts of    the same gated CLK_CNT edge
                   error
-R8      serious   255 idle branches leak into     two low-Vt PMOS switches in  settle bench prints idle leakage
-                  SENSE_P when hot                series a group, middle node  at c = 4, 1.1 V, every corner
-                                                  clamped to VSS while idle
+R8      serious   255 idle branches leak into     two low-Vt PMOS switches in  leakage bench prints idle leakage
+                  SENSE_P when hot                series a group, middle node  with 1.1 V on SENSE_P, every
+                                                  clamped to VSS while idle    corner
 R9      serious   model's 1.62 V row used block   model runs its decks at      p_wrong prints the supply used
                   runs at other supplies          SIGNOFF_VDD                  (pending)
 R10     serious   a 32 MHz analog clock makes a   CLK_CNT is digital and       CPU seconds of each whole-circuit
@@ -119,7 +119,7 @@ R28     minor     cal_residue judged one          three sample periods, one    l
 R29     minor     latch_offset ran L = 1 from an  the product's four-tick      latch_offset prints attenuation
                   idle latch and divided by 27.5  conversion, attenuation      and last_step_uv
                                                   measured with the tail held
-                                                  off, last step 0.6 uV
+                                                  off, last step 1.2 uV
 R30     minor     make demo put 25 to 35 kOhm at  start from the current       unit tests at both window edges of
                   6.4 uA and 500 to 563 kOhm at   whose decision window holds  every current
                   0.4 uA, below the step          the drop
