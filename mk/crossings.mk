@@ -1,6 +1,6 @@
 CROSSINGS_CONFIG := signoff/crossings/vinlog_crossings.toml
 CROSSINGS := ss_cold_high ff_hot_low ss_rc_low ff_rc_high fs_hot_low sf_cold_low
-CROSSING_BENCHES := ranging settle compliance gbuf_loop amp amp_loop latch_offset logcal idac decision
+CROSSING_BENCHES := ranging settle leakage compliance gbuf_loop amp amp_loop latch_offset logcal idac decision
 CROSSING_TABLES := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),\
 	$(BUILD)/crossings/$(bench)/$(corner)/spec/table.md))
 
