@@ -28,23 +28,7 @@ def read_schedule(path):
 
 def read_wave(path):
     """Time and the five saved signals: out, x, sense_p, sense_n, supply current."""
-    if not os.path.isfile(path):
-        raise TransientError(f"missing file: {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise TransientError(f"unreadable file {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 10:
-        raise TransientError(f"{path}: expected 10 columns and 2 or more rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise TransientError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    for column in (2, 4, 6, 8):
-        if not np.array_equal(time, data[:, column]):
-            raise TransientError(f"{path}: signals on different time points")
-    if np.any(np.diff(time) <= 0):
-        raise TransientError(f"{path}: time must rise")
-    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+    return bench_files.read_wrdata(path, 5, TransientError, rows=2)
 
 
 def value_at(time, signal, when):

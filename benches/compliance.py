@@ -40,19 +40,7 @@ def read_schedule(path):
 
 def read_run(path):
     """Time, meter current and sensor node voltage from an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise ComplianceError(f"missing file: {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ComplianceError(f"unreadable file {path}: {error}") from error
-    if data.shape[0] < 3 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise ComplianceError(f"{path}: expected four finite columns, got {data.shape}")
-    if not np.array_equal(data[:, 0], data[:, 2]):
-        raise ComplianceError(f"{path}: the two vectors have different times")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ComplianceError(f"{path}: time must rise")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return bench_files.read_wrdata(path, 2, ComplianceError)
 
 
 def step_levels(time, current, voltage, schedule):

@@ -25,17 +25,7 @@ def read_schedule(path):
 
 
 def read_wave(path):
-    if not os.path.isfile(path):
-        raise SettleError(f"missing file: {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SettleError(f"unreadable file {path}: {error}") from error
-    if data.shape[0] < 3 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise SettleError(f"{path}: expected two finite columns, got {data.shape}")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise SettleError(f"{path}: time must rise")
-    return data[:, 0], data[:, 1]
+    return bench_files.read_wrdata(path, 1, SettleError)
 
 
 def value_at(time, wave, when):
