@@ -7,8 +7,8 @@ vinlog latch core offset after auto-zero, bisection of the input drop
 * one sample conversion as the product runs it after idle (L = 2), with SENSE_N
 * at 0.2 V so that the drop can take either sign; the transfer follows LAT_AZ by
 * the two CLK_CNT edges of the controller's window
-.param xfer={start+3*tick+transfer} stop={start+4*tick}
-.csparam xfer_time={xfer} end_time={stop}
+.param window=4 xfer={start+3*tick+transfer} stop={start+window*tick}
+.csparam xfer_time={xfer} end_time={start+4*tick} long_end={start+6*tick}
 ven en_s 0 pwl(0 0 {start} 0 {start+edge} {vdd} {stop} {vdd} {stop+edge} 0)
 venb enb_s 0 pwl(0 0 {start} 0 {start+edge} {tail*vdd} {stop} {tail*vdd} {stop+edge} 0)
 vaz az_s 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+3*tick} {vdd} {start+3*tick+edge} 0)
@@ -76,6 +76,7 @@ save v(outl) v(outr)
 let low = -0.1375
 let high = 0.1375
 let late = end_time - 100n
+let late_long = long_end - 100n
 let before = xfer_time - 20n
 let after = xfer_time + 1u
 let step = 1
@@ -88,6 +89,18 @@ repeat 13
   meas tran outl_late find v(outl) at=$&late
   meas tran outr_late find v(outr) at=$&late
   let split_mv = (outr_late - outl_late)*1000
+* a drop within about a microvolt of the offset leaves the latch undecided at the
+* end of its window, so that step alone regenerates for two ticks more
+  if abs(split_mv) < 1
+    alterparam window = 6
+    reset
+    tran 0.1u $&long_end 0 1u
+    unlet outl_late outr_late
+    meas tran outl_late find v(outl) at=$&late_long
+    meas tran outr_late find v(outr) at=$&late_long
+    let split_mv = (outr_late - outl_late)*1000
+    alterparam window = 4
+  end
   let drop_mv = middle*1000
   echo "bisection $&step drop_mv $&drop_mv split_mv $&split_mv"
   if split_mv > 0
