@@ -11,7 +11,8 @@ vinlog tracking: reset at 1.6 uA, calibration and samples until the output is va
 .param rsensor=10k
 .param c=2
 .param tick=13.0208333u trst=5u
-.param tstop={trst + 36*tick + 3*64*tick}
+* the third sample's VALID ends by tick 32 of its period (c = 4)
+.param tstop={trst + 36*tick + 2*64*tick + 34*tick}
 .csparam tstop={tstop}
 .csparam period={64*tick}
 .csparam half={vdd/2}
