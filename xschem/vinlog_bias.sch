@@ -137,22 +137,12 @@ C {lab_pin.sym} 2120 -570 0 1 {name=l94 lab=iotaa0}
 C {lab_pin.sym} 2080 -600 0 0 {name=l95 lab=PB}
 C {lab_pin.sym} 2120 -630 0 1 {name=l96 lab=VDD}
 C {lab_pin.sym} 2120 -600 0 1 {name=l97 lab=VDD}
-T {IOTA copy} 2160 -610 0 0 0.2 0.2 {}
+T {IOTA copy, one unit of 100 nA} 2160 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -480 0 0 {name=MIOTAB0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -450 0 1 {name=l98 lab=iotac}
 C {lab_pin.sym} 2080 -480 0 0 {name=l99 lab=PB}
 C {lab_pin.sym} 2120 -510 0 1 {name=l100 lab=iotaa0}
 C {lab_pin.sym} 2120 -480 0 1 {name=l101 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2250 -600 0 0 {name=MIOTAA1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2270 -570 0 1 {name=l102 lab=iotaa1}
-C {lab_pin.sym} 2230 -600 0 0 {name=l103 lab=PB}
-C {lab_pin.sym} 2270 -630 0 1 {name=l104 lab=VDD}
-C {lab_pin.sym} 2270 -600 0 1 {name=l105 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2250 -480 0 0 {name=MIOTAB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2270 -450 0 1 {name=l106 lab=iotac}
-C {lab_pin.sym} 2230 -480 0 0 {name=l107 lab=PB}
-C {lab_pin.sym} 2270 -510 0 1 {name=l108 lab=iotaa1}
-C {lab_pin.sym} 2270 -480 0 1 {name=l109 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2250 -360 0 0 {name=MIOTASP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 -330 0 1 {name=l110 lab=IOTA}
 C {lab_pin.sym} 2230 -360 0 0 {name=l111 lab=OTA_EN_N}

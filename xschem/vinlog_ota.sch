@@ -13,12 +13,12 @@ C {ipin.sym} -1200 -750 0 0 {name=p6 lab=INP}
 C {ipin.sym} -1200 -720 0 0 {name=p7 lab=INN}
 C {opin.sym} -1200 -690 0 0 {name=p8 lab=OUT}
 T {bias from IOTA, branches of 35 to 50 nA} -800 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -700 0 0 {name=MB1 L=2 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -700 0 0 {name=MB1 L=2 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -730 0 1 {name=l1 lab=IOTA}
 C {lab_pin.sym} -820 -700 0 0 {name=l2 lab=IOTA}
 C {lab_pin.sym} -780 -670 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -780 -700 0 1 {name=l4 lab=VSS}
-T {IOTA diode, four units so each branch is one unit} -740 -710 0 0 0.2 0.2 {}
+T {IOTA diode, two units so each branch is one unit} -740 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -550 0 0 {name=MB2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -580 0 1 {name=l5 lab=VBP1}
 C {lab_pin.sym} -820 -550 0 0 {name=l6 lab=IOTA}
@@ -81,31 +81,31 @@ C {lab_pin.sym} -780 780 0 1 {name=l43 lab=VBP2}
 C {lab_pin.sym} -780 750 0 1 {name=l44 lab=VDD}
 T {minimum} -740 740 0 0 0.2 0.2 {}
 T {recycling folded cascode, PMOS inputs at VCM} 0 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=MT L=1 W=1 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=MT L=1 W=1 nf=1 mult=31 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -880 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} -20 -850 0 0 {name=l50 lab=VBP1}
 C {lab_pin.sym} 20 -820 0 1 {name=l51 lab=TAIL}
 C {lab_pin.sym} 20 -850 0 1 {name=l52 lab=VDD}
-T {25 units, about 1.3 uA; short so VBP1 settles early in the tick} 60 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -700 0 0 {name=MI1A L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {31 units, about 1.7 uA; short so VBP1 settles early in the tick} 60 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -700 0 0 {name=MI1A L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l53 lab=TAIL}
 C {lab_pin.sym} -20 -700 0 0 {name=l54 lab=INP}
 C {lab_pin.sym} 20 -670 0 1 {name=l55 lab=D1}
 C {lab_pin.sym} 20 -700 0 1 {name=l56 lab=TAIL}
-T {lvt, body on TAIL: fits above 0.6 V at 1.62 V and -40 C} 60 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -550 0 0 {name=MI1B L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, body on TAIL: fits above 0.6 V at 1.62 V and -40 C; one 10 um unit into the recycling diode keeps the load on X small} 60 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -550 0 0 {name=MI1B L=1 W=10 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 1 {name=l57 lab=TAIL}
 C {lab_pin.sym} -20 -550 0 0 {name=l58 lab=INP}
 C {lab_pin.sym} 20 -520 0 1 {name=l59 lab=F1}
 C {lab_pin.sym} 20 -550 0 1 {name=l60 lab=TAIL}
-T {wide for weak inversion} 60 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MI2A L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {three input units into the fold; a 1:3 split gives more gm per supply current than an even one} 60 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MI2A L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l61 lab=TAIL}
 C {lab_pin.sym} -20 -400 0 0 {name=l62 lab=INN}
 C {lab_pin.sym} 20 -370 0 1 {name=l63 lab=D2}
 C {lab_pin.sym} 20 -400 0 1 {name=l64 lab=TAIL}
 T {as MI1A} 60 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=MI2B L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=MI2B L=1 W=10 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l65 lab=TAIL}
 C {lab_pin.sym} -20 -250 0 0 {name=l66 lab=INN}
 C {lab_pin.sym} 20 -220 0 1 {name=l67 lab=F2}
@@ -116,20 +116,20 @@ C {lab_pin.sym} 20 -130 0 1 {name=l69 lab=D1}
 C {lab_pin.sym} -20 -100 0 0 {name=l70 lab=D1}
 C {lab_pin.sym} 20 -70 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 20 -100 0 1 {name=l72 lab=VSS}
-T {recycling mirror 1:3, doubles gm and lets the output slew at 2.5 uA} 60 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MR2 L=1 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {recycling mirror 1:5, leaves 10 to 16% of the tail in each fold; the output slews at 2.5 to 4.7 uA} 60 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MR2 L=1 W=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 20 0 1 {name=l73 lab=F2}
 C {lab_pin.sym} -20 50 0 0 {name=l74 lab=D1}
 C {lab_pin.sym} 20 80 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 50 0 1 {name=l76 lab=VSS}
-T {three units} 60 40 0 0 0.2 0.2 {}
+T {five units} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MR3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l77 lab=D2}
 C {lab_pin.sym} -20 200 0 0 {name=l78 lab=D2}
 C {lab_pin.sym} 20 230 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l80 lab=VSS}
 T {as MR1} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=MR4 L=1 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=MR4 L=1 W=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 320 0 1 {name=l81 lab=F1}
 C {lab_pin.sym} -20 350 0 0 {name=l82 lab=D2}
 C {lab_pin.sym} 20 380 0 1 {name=l83 lab=VSS}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 820 -880 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 780 -850 0 0 {name=l94 lab=MIR}
 C {lab_pin.sym} 820 -820 0 1 {name=l95 lab=P1}
 C {lab_pin.sym} 820 -850 0 1 {name=l96 lab=VDD}
-T {low-voltage cascode mirror, about 0.5 uA a side} 860 -860 0 0 0.2 0.2 {}
+T {low-voltage cascode mirror, 0.15 to 0.3 uA a side} 860 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MM2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -730 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 780 -700 0 0 {name=l98 lab=MIR}
