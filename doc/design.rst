@@ -191,9 +191,12 @@ balances of -0.01% and -0.12%.
 Amplifier
 ~~~~~~~~~
 
-The OTA is a recycling folded cascode (the input pair split in four with 1:3
-recycling mirrors), which doubles the slew current of a plain folded cascode
-at the same supply current and recovers from the ADC kick in time. While the
+The OTA is a recycling folded cascode. Each input side is split 1:3 between the
+recycling diode and the fold, with 1:5 recycling mirrors, so 10 to 16% of the
+tail stays in each fold. For the same supply current this gives more gm and
+slew than a plain folded cascode or an even split, and the output slews at 2.5
+to 4.7 uA after the ADC kick. With its bias the amplifier draws 2.5 to 3.3 uA
+while on. While the
 OTA is off its output is high impedance, and AMP_XV and AMP_XO both hold X and
 OUT on VCM. Turning the OTA on at A-1 therefore starts from a settled unity-gain
 state and moves the sampled sensor node by only about 1 mV; with OUT parked at
@@ -230,7 +233,7 @@ DET_EN, DET_EN_N     in     detector bias on
 OTA_EN, OTA_EN_N     in     OTA bias on
 ILAT                 out    100 nA into the latch core
 IDET                 out    100 nA into the resolve detector
-IOTA                 out    200 nA into the OTA
+IOTA                 out    100 nA into the OTA
 ===================  =====  ===================================================
 
 vinlog_idac: VDD, VSS, VB, EN0 to EN4, EN0_N to EN4_N, OUT. Group k carries

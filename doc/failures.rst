@@ -210,7 +210,18 @@ Amplifier
   were off, so the switch and the 1 pF on X made a pole near 1 MHz. MXO1 and
   MXO3 are now low-Vt, and the margin is 83.5 degrees.
 - DIBL at 1.98 V raised the amplifier current to 3.08 uA. A 25-unit tail and a
-  longer device on the NMOS cascode line bring it to 2.94 uA.
+  longer device on the NMOS cascode line brought it to 2.94 uA. With the real
+  bias in the amp bench it read 3.44 to 3.56 uA at the fast corner, and after
+  the input split below 3.13 to 3.27 uA.
+- At fs, 1.62 V and 85 C the output was 0.064% off 25 us after the ADC
+  connected (gain 2.0, 1.2 V out, a crossing of the ranges). The kick pulled
+  OUT to 0.43 V and X down 176 mV, and the recovery was nearly linear with a
+  time constant of 3.4 us, because the slow, hot PMOS inputs gave only 17 /V of
+  gm/Id and the even input split spent half the tail current in the folds. Each
+  input side is now one 10 um unit into the recycling diode and three into the
+  fold, with 1:5 mirrors and a 31-unit tail, and IOTA is one 100 nA copy. The
+  time constant is 2.8 us and the error at most 0.015% at every corner and
+  crossing.
 
 Controller
 ----------
