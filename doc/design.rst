@@ -204,7 +204,7 @@ VSS instead, X was pulled 0.5 V and the 10 MOhm sensor node was 0.5% high when
 Cs sampled.
 
 The amplifier's share of the recovered-resistance error is 0.25%. Its offset is
-auto-zeroed at OUT = VCM, so the finite loop gain (53 to 65 dB in amplify)
+auto-zeroed at OUT = VCM, so the finite loop gain (53 to 67 dB in amplify)
 gives an error proportional to VCM - OUT, +0.08 to +0.14% at 0.4 V out and
 about -0.06% at 1.2 V out at gain 2.0. The T switch that opens X from OUT is
 sized so that its charge on X is the same at every corner.
