@@ -170,13 +170,13 @@ C {lab_pin.sym} 2420 -210 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 2420 -240 0 1 {name=l121 lab=VSS}
 T {holds the block bias off} 2460 -250 0 0 0.2 0.2 {}
 T {auto-zeroed gate-line buffer} -200 150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 250 0 0 {name=MBL1 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 250 0 0 {name=MBL1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 280 0 1 {name=l122 lab=bn}
 C {lab_pin.sym} -220 250 0 0 {name=l123 lab=bn}
 C {lab_pin.sym} -180 220 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} -180 250 0 1 {name=l125 lab=VDD}
-T {mirror load} -140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MBL2 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, narrow so the idle diode keeps out of triode when hot (at W = 32 the offset moved 19 mV at GBUF_PRE)} -140 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MBL2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 280 0 1 {name=l126 lab=bout}
 C {lab_pin.sym} -20 250 0 0 {name=l127 lab=bn}
 C {lab_pin.sym} 20 220 0 1 {name=l128 lab=VDD}
@@ -194,16 +194,16 @@ C {lab_pin.sym} 20 400 0 1 {name=l136 lab=bt}
 C {lab_pin.sym} 20 370 0 1 {name=l137 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 500 0 0 {name=MBT L=5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 470 0 1 {name=l138 lab=bt}
-C {lab_pin.sym} -220 500 0 0 {name=l139 lab=VCM}
+C {lab_pin.sym} -220 500 0 0 {name=l139 lab=tail}
 C {lab_pin.sym} -180 530 0 1 {name=l140 lab=VSS}
 C {lab_pin.sym} -180 500 0 1 {name=l141 lab=VSS}
 T {idle tail 100 nA, always on to hold azn at its stored level (gated, GBUF_PRE kicked IBIAS by 48 mV)} -140 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MBB L=1.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l142 lab=bb}
-C {lab_pin.sym} -20 500 0 0 {name=l143 lab=VCM}
+C {lab_pin.sym} -20 500 0 0 {name=l143 lab=tail}
 C {lab_pin.sym} 20 530 0 1 {name=l144 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l145 lab=VSS}
-T {boost tail about 3 uA, small gate area on VCM} 60 490 0 0 0.2 0.2 {}
+T {boost tail about 3 uA} 60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MBS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 590 0 1 {name=l146 lab=bt}
 C {lab_pin.sym} -20 620 0 0 {name=l147 lab=GBUF_PRE}
@@ -259,3 +259,26 @@ C {capa.sym} 1400 300 0 0 {name=CWVCM m=1 value=100f footprint=1206 device="cera
 C {lab_pin.sym} 1400 270 0 0 {name=l180 lab=VCM}
 C {lab_pin.sym} 1400 330 0 0 {name=l181 lab=VSS}
 T {wire estimate, VCM to the amplifier} 1440 290 0 0 0.2 0.2 {}
+T {buffer tail bias, 100 nA} -700 150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 250 0 0 {name=MT1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -680 280 0 1 {name=l182 lab=tail1}
+C {lab_pin.sym} -720 250 0 0 {name=l183 lab=IBIAS}
+C {lab_pin.sym} -680 220 0 1 {name=l184 lab=VDD}
+C {lab_pin.sym} -680 250 0 1 {name=l185 lab=VDD}
+T {unit copy} -640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 370 0 0 {name=MT2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -680 400 0 1 {name=l186 lab=tail}
+C {lab_pin.sym} -720 370 0 0 {name=l187 lab=IBIAS}
+C {lab_pin.sym} -680 340 0 1 {name=l188 lab=tail1}
+C {lab_pin.sym} -680 370 0 1 {name=l189 lab=VDD}
+T {cascode as MV2} -640 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 500 0 0 {name=MTD L=5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 470 0 1 {name=l190 lab=tail}
+C {lab_pin.sym} -720 500 0 0 {name=l191 lab=tail}
+C {lab_pin.sym} -680 530 0 1 {name=l192 lab=VSS}
+C {lab_pin.sym} -680 500 0 1 {name=l193 lab=VSS}
+T {as MBT, on a diode of its own because VCM dips 34 mV at turn-on} -640 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 650 0 0 {name=CTAIL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} -700 620 0 0 {name=l194 lab=tail}
+C {lab_pin.sym} -700 680 0 0 {name=l195 lab=VSS}
+T {1 pF against the boost switch charge} -660 640 0 0 0.2 0.2 {}
