@@ -119,10 +119,14 @@ sensor node. The switch on the unit side is 0.75 um long to limit its leakage
 into the clamp when hot. With its gate at VSS the pair works as a common-gate
 stage, so the unit drains stay between about 0.55 and 1.14 V while SENSE_P
 moves from 0.2 to 1.1 V, and the excitation current changes by at most 0.26%
-over that window at every corner.
+over that window at tt, slow and fast, and by at most 0.46% at 1.62 V and 85 C.
 
-The buffer is a single-stage amplifier whose dominant pole is the gate line
-itself, and its loop keeps about 90 degrees of phase margin at every corner with
+The buffer's idle and boost tails mirror a 100 nA NMOS diode of their own, fed
+from IBIAS through a unit copy, because VCM dips when the IDAC and the sampling
+switches turn on. Its mirror load is 4 um by 4 um, so that the load stays in
+saturation at the idle tail when hot and the offset stored at idle is close to
+the one at full current. The buffer is a single-stage amplifier whose dominant
+pole is the gate line itself, and its loop keeps about 90 degrees of phase margin at every corner with
 the IDAC on at c = 0 and c = 4. Its 100 nA idle tail stays on between samples
 because it holds the buffer's input node at its stored level.
 

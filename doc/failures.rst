@@ -131,6 +131,32 @@ VDD between samples, and restoring it at GBUF_PRE moved IBIAS by 48 mV and VCM
 by 16 mV. One tick after turn-on the 10 kOhm drop read 3.4% high (tt). The tail
 stays on.
 
+Buffer tail fed from VCM
+------------------------
+
+At ss, 1.98 V, -40 C the 10 kOhm drop one tick after turn-on read 0.069% above
+its settled value (settle bench, a crossing of the ranges), and 0.055% at fs,
+1.62 V, 85 C. The gate-line buffer's idle and boost tails took their gate from
+VCM, which dips 34 mV when the IDAC and the sampling switches turn on and
+recovers over about 10 us. The boost current fell from 2.6 to 1.1 uA at
+turn-on and was still 7% low a tick later, and through the input pair this held
+IBIAS, and the line with it, 0.12 mV low. The tails now mirror a 100 nA NMOS
+diode of their own, fed from IBIAS through a unit copy. The idle current at tt
+rose from 0.41 to 0.52 uA.
+
+With the tails off VCM the figure read 0.103% at fs, 1.62 V, 85 C. The mirror
+load, low-Vt at W = 32 um, carried the idle tail at 40 mV of Vsg, so its diode
+sat in triode and the offset was 23 mV at idle against 6 mV at full current.
+When GBUF_PRE raised the tail, the buffer input fell 19 mV, and CAZ coupled the
+step onto the idle line and the reference. The load is now 4 by 4 um, the step
+6.4 mV, and the figure at most 0.045% at every crossing.
+
+From 0.2 to 1.1 V on SENSE_P the excitation current fell 0.531% at fs, 1.62 V,
+85 C (compliance bench, c = 1). About 0.07% came from the reference, which was
+still recovering from the GBUF_PRE kick during the sweep, and the rest from the
+unit, whose mirror device keeps only 0.31 V at that corner. The buffer fixes
+removed the first part, and the drift is -0.464% there.
+
 Latch and detector
 ------------------
 
