@@ -128,6 +128,19 @@ R31     serious   OUTL and OUTR become unequal    common-centroid columns of   l
                   once the layout adds its        stacked MIM, trim set to     corner (configuration
                   parasitics, and an unbalanced   the extraction (-0.06% at    vinlog_latch_core); a trim pair
                   pair shifts the residue         tt)                          drawn at 20 um read -2.92%
+R32     minor     at fs, 1.62 V, 85 C the output  OTA inputs split 1:3 with    adc_kick at every corner; make
+                  was 0.064% off 25 us after the  1:5 recycling mirrors, IOTA  crossings at the six crossings
+                  ADC connects, from the OTA's    one 100 nA copy (0.015%)
+                  low gm
+R33     minor     the 10 kOhm drop one tick       buffer tails on their own    idac_turn_on at every corner; make
+                  after turn-on read 0.069% high  diode, mirror load 4 by 4    crossings at the six crossings
+                  at ss, 1.98 V, -40 C and        um (at most 0.045%)
+                  0.055% at fs, 1.62 V, 85 C,
+                  the buffer tails being fed
+                  from VCM
+R34     minor     the excitation current fell     the same buffer change       idac_compliance at every corner;
+                  0.531% over the window at fs,   (-0.464%)                    make crossings at the six
+                  1.62 V, 85 C                                                 crossings
 ======  ========  ==============================  ===========================  ==================================
 
 R14 and R15 came from the second reading of the plan. R14 was shown on the
@@ -145,4 +158,6 @@ on the unmended T switch and with OTA_EN moved to A f, gbuf_pm on a buffer with
 20 pF at its output, ranging_resistance with the buffer's tail taken out of
 the controller, and latch_balance on a layout with its trim pair drawn small.
 The planted layout fault, one C_S unit's bottom plate on unit 0's switches, is
-caught by LVS.
+caught by LVS. R32 to R34 came from the crossings of the ranges, which make
+crossings runs outside CI because the fs process is no corner of the
+configuration.
