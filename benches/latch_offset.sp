@@ -2,7 +2,7 @@ vinlog latch core offset after auto-zero, bisection of the input drop
 
 .param tick=13.0208333u edge=2n transfer=50n start=1u
 .param common=0.2 drop=0 tail=1
-.option reltol=1e-5 gmin=1e-15
+.option reltol=1e-5
 
 * one sample conversion as the product runs it after idle (L = 2), with SENSE_N
 * at 0.2 V so that the drop can take either sign; the transfer follows LAT_AZ by

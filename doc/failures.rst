@@ -278,6 +278,14 @@ Benches
   a count away from their thresholds at tt. The bench keeps steps of 0.1 us.
 - Trapezoidal integration rang on the compliance bench's 100 Ohm meter and gave
   currents 8% off. The bench integrates with gear.
+- In the first CI run on the extracted core, 4 of the 40 offset dies read
+  -0.34 to -0.47 mV against +0.04 to +0.14 mV for the rest (sigma 0.151 mV,
+  slow). With gmin at 1e-15 the operating point failed on those dies, and
+  ngspice's transient fallback left IBIAS and the gate line at 0.2 V. The
+  reference then took about 100 us to charge the line's 55 pF, so the latch
+  tail ran at several times its current through the conversion. latch_offset
+  keeps ngspice's default gmin, with which every die converges, and the same
+  die reads +0.106 mV.
 - signoff sim simulates the netlists as last built, so a run made after a
   schematic change and before make netlists judged the old circuit. Netlists
   are rebuilt before every bench run.
