@@ -44,47 +44,56 @@ Logarithmic Sub-Ranging". The design reference is doc/design.rst.
 ## Results
 
 Figures from `signoff run signoff/vinlog.toml` in the CI run of commit
-be10082 on a clean clone, on the schematic netlists (xschem leaf cells with
-junction areas and estimated wire loads, under the SPICE levels in spice/);
-nothing is drawn or extracted yet. The controller runs as RTL in ngspice's
-d_cosim during the whole-circuit benches. That run ended SIGNOFF OPEN: every
-item that failed stands in signoff/pending, and only SIGNOFF PASS is signed
-off.
+6e866fd on a clean clone. The latch core is simulated as Magic's
+capacitance-only extraction of its drawn layout (every bench that holds it
+reads the extracted netlist; signoff labels such a mixed netlist "schematic").
+Every other analog block is an xschem schematic with junction areas and
+estimated wire loads under the SPICE levels in spice/, and the controller runs
+as RTL in ngspice's d_cosim during the whole-circuit benches. That run ended
+SIGNOFF OPEN for vinlog and SIGNOFF PASS for vinlog_latch_core.
 
 | Row (specification) | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| IR drop after one sample, each sensor from its own current | 0.2 to 1.1 V | 0.2565 V | slow, 10 kOhm | ranging |
-| Amplifier output after one sample, each sensor from its own current | 0.4 to 1.2 V | 0.5132 V | slow, 10 kOhm | ranging |
-| Output once in range, from reset at 1.6 uA | 0.4 to 1.2 V | 0.5149 V | tt, 10 kOhm | tracking |
+| IR drop after one sample, each sensor from its own current | 0.2 to 1.1 V | 0.2558 V | slow, 10 kOhm | ranging |
+| Amplifier output after one sample, each sensor from its own current | 0.4 to 1.2 V | 0.5113 V | slow, 10 kOhm | ranging |
+| Output once in range, from reset at 1.6 uA | 0.4 to 1.2 V | 0.5136 V | tt, 10 kOhm | tracking |
 | Samples after calibration until the first in-range output | at most 3 | 3 | tt, 10 kOhm and 10 MOhm | tracking |
-| Latch offset after auto-zero, before trim, 1.62 V, 40 seeds | sigma at most 1.5 mV | 0.0147 mV | slow | latch_offset |
-| Sensor node settling to 0.05%, 10 MOhm with 2 pF | at most 300 us | 290.3 us | fast | settle |
-| Amplifier error at the end of its 50 us phase, every gain | at most 0.05% | 0.00025% | tt | amp |
-| Amplifier loop phase margin, every gain | at least 60 deg | 88.2 deg | slow | amp_loop |
-| Average power at 10 kOhm and 1.2 kS/s | at most 10 uW | 7.32 uW | tt | power |
-| 14.1 mV residue against the interpolated count | within 1 count | -0.77 counts | fast | logcal |
+| Latch offset after auto-zero, before trim, 1.62 V, 40 seeds (extracted core) | sigma at most 1.5 mV | 0.0198 mV | slow | latch_offset |
+| Sensor node settling to 0.05%, 10 MOhm with 2 pF | at most 300 us | 289.8 us | tt | settle |
+| Amplifier error at the end of its 50 us phase, every gain | at most 0.05% | 0.0057% | fast | amp |
+| Amplifier loop phase margin, every loop and gain | at least 60 deg | 79.6 deg | slow | amp_loop |
+| Average power at 10 kOhm and 1.2 kS/s | at most 10 uW | 7.48 uW | tt | power |
+| 14.1 mV residue against the interpolated count, three CLK_CNT phases | within 1 count | 0.395 counts | tt | logcal |
 | Sample periods from reset release to calibration done | at most 4 | 0.537 | logic | ctrl |
-| Failed checks of the controller's testbench | 0 | 0 of 37205 | logic | ctrl |
+| Failed checks of the controller's testbench | 0 | 0 | logic | ctrl |
 | Outputs unknown after reset (RTL and netlist, Icarus) | 0 | 0 | logic | ctrl_reset |
 | Detailed-route violations, slow and fast setup and hold slack with 5% derate | 0, at least 0 ns | 0, 24.5 ns, 0.086 ns | flow | flow |
-| Untrimmed currents against the bench bias, 3 sigma of 30 samples (stretch) | within 2% | 4.3% (25.6 uA) to 5.4% (0.1 uA), unmet | tt | idac |
+| Untrimmed currents against the bench bias, 3 sigma of 30 samples (stretch) | within 2% | 4.26% (25.6 uA) to 6.20% (0.1 uA), unmet | tt | idac |
 | Wrong sub-range probability (model) and model against transistors | 1e-4, 1 count | not built | | |
 
-Rows that hold the design review's cases (R1, R5, R8, R14 and R15 in
-doc/design_review.rst):
+Rows that hold the design review's cases (doc/design_review.rst):
 
 | Row (project) | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Lowest summing-node voltage, every gain | at least 0 V | 0.256 V | slow | amp |
-| Output error 25 us after the ADC's 10 pF at 0 V connects | at most 0.05% | 0.032% | fast | amp |
-| Idle leakage into SENSE_P at 1.1 V | within 0.5 nA | -0.025 nA | fast | settle |
-| 10 kOhm drop one tick after the IDAC turns on, against its settled value | within 0.05% | 0.021% | slow | settle |
-| Background against start-up calibration counts | within 1.5 counts | 1 count | tt | logcal |
+| Lowest summing-node voltage, every gain (R1) | at least 0 V | 0.217 V | fast | amp |
+| Output error 25 us after the ADC's 10 pF at 0 V connects (R5) | at most 0.05% | 0.0063% | slow | amp |
+| Amplifier gain error, 0.4 and 1.2 V out, every gain (R2) | within 0.25% | -0.104% | tt | amp |
+| Idle leakage into SENSE_P at 1.1 V (R8) | within 0.5 nA | -0.021 nA | fast | leakage |
+| 10 kOhm drop one tick after the IDAC turns on (R14) | within 0.05% | 0.024% | fast | settle |
+| Excitation current change from 0.2 to 1.1 V on SENSE_P, c = 0 and 1 (R20) | within 0.5% | -0.250% | fast | compliance |
+| Gate-line buffer loop phase margin, c = 0 and 4 | at least 60 deg | 90.3 deg | slow | gbuf_loop |
+| Background against start-up calibration counts (R15) | within 1.5 counts | 0 | tt | logcal |
+| Recovered resistance of the five ranging sensors (R18) | within 1% | 0.605% | fast, 10 kOhm | ranging |
+| Decision residues against their thresholds, 10 dies, 85 C, 1.62 and 1.98 V (R19) | within 1 count | -0.441 counts | fast, 1.98 V | decision |
+| Latch core balance, OUTL against OUTR (vinlog_latch_core, extracted) | within 1% | -0.115% | fast | latch_balance |
 
 Every figure is at the three corners of the configuration (tt at 1.8 V and
 27 C; slow at ss, 1.62 V, -40 C, high R and C; fast at ff, 1.98 V, 85 C, low R
-and C) unless a row names fewer. At tt the same run, like `make demo`, reads a 320 kOhm sensor
-as 321.1 kOhm (RANGE 7, VOUT 0.734 V).
+and C) unless a row names fewer. At tt the same run reads a 320 kOhm sensor as
+321.0 kOhm (RANGE 7, VOUT 0.7336 V). The drawn latch core covers 38,861 um2,
+with no DRC error (Magic and the kit's KLayout deck) and an LVS match. The CI
+run took 31 min 28 s on 8 cores, over the 25 minutes aimed at; doc/cpu_time.rst
+gives each bench's CPU time.
 
 The rows still open, with their reasons, are listed in signoff/pending, which
 CI prints after every run.
