@@ -1,6 +1,6 @@
 vinlog decision: where the four decision residues land against their thresholds
 
-.param tick=13.0208333u edge=2n transfer=50n gap={tick}
+.param tick=13.0208333u edge=2n transfer=50n gap={tick} grid=0.1u
 .param s2=2u s3={s2+4*tick}
 + s4={s3+4*tick+gap} s5={s4+4*tick+gap} s6={s5+4*tick+gap} s7={s6+4*tick+gap}
 .csparam tick={tick} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} half={vdd/2}
@@ -29,6 +29,24 @@ vsn7 sn7_o sn7_i pwl(0 0 {start} 0 {start+edge} {hold7*vdd} {start+2.5*tick} {ho
 + {start+2.5*tick+edge} 0 {xfer} 0 {xfer+edge} {vdd} {start+4*tick} {vdd} {start+4*tick+edge} 0)
 vdet det_o det_i pwl(0 0 {start+3*tick} 0 {start+3*tick+edge} {vdd} {start+4*tick} {vdd}
 + {start+4*tick+edge} 0)
+* corners every 0.1 us for 7 us after the transfer: ngspice stops at each, so the
+* step stays short while the latch regenerates and is free elsewhere
+vgrid grid 0 pwl(0 0 {xfer+0*grid} 0 {xfer+1*grid} 1 {xfer+2*grid} 0 {xfer+3*grid} 1
++ {xfer+4*grid} 0 {xfer+5*grid} 1 {xfer+6*grid} 0 {xfer+7*grid} 1 {xfer+8*grid} 0
++ {xfer+9*grid} 1 {xfer+10*grid} 0 {xfer+11*grid} 1 {xfer+12*grid} 0 {xfer+13*grid} 1
++ {xfer+14*grid} 0 {xfer+15*grid} 1 {xfer+16*grid} 0 {xfer+17*grid} 1 {xfer+18*grid} 0
++ {xfer+19*grid} 1 {xfer+20*grid} 0 {xfer+21*grid} 1 {xfer+22*grid} 0 {xfer+23*grid} 1
++ {xfer+24*grid} 0 {xfer+25*grid} 1 {xfer+26*grid} 0 {xfer+27*grid} 1 {xfer+28*grid} 0
++ {xfer+29*grid} 1 {xfer+30*grid} 0 {xfer+31*grid} 1 {xfer+32*grid} 0 {xfer+33*grid} 1
++ {xfer+34*grid} 0 {xfer+35*grid} 1 {xfer+36*grid} 0 {xfer+37*grid} 1 {xfer+38*grid} 0
++ {xfer+39*grid} 1 {xfer+40*grid} 0 {xfer+41*grid} 1 {xfer+42*grid} 0 {xfer+43*grid} 1
++ {xfer+44*grid} 0 {xfer+45*grid} 1 {xfer+46*grid} 0 {xfer+47*grid} 1 {xfer+48*grid} 0
++ {xfer+49*grid} 1 {xfer+50*grid} 0 {xfer+51*grid} 1 {xfer+52*grid} 0 {xfer+53*grid} 1
++ {xfer+54*grid} 0 {xfer+55*grid} 1 {xfer+56*grid} 0 {xfer+57*grid} 1 {xfer+58*grid} 0
++ {xfer+59*grid} 1 {xfer+60*grid} 0 {xfer+61*grid} 1 {xfer+62*grid} 0 {xfer+63*grid} 1
++ {xfer+64*grid} 0 {xfer+65*grid} 1 {xfer+66*grid} 0 {xfer+67*grid} 1 {xfer+68*grid} 0
++ {xfer+69*grid} 1 {xfer+70*grid} 0)
+rgrid grid 0 1meg
 vdrop drop_o drop_i pwl(0 0 {start} 0 {start+200n} {drop} {start+2.5*tick} {drop}
 + {start+2.5*tick+200n} 0)
 .ends
@@ -101,8 +119,9 @@ xload done 0 0 vdd vdd done_n sky130_fd_sc_hd__buf_1
 set num_threads=1
 save v(lat_st) v(done)
 let stop = s7 + 4*tick + 1u
-* steps of at most 0.1 us: with 1 us the 5 mV time moved by 100 ns
-tran 0.1u $&stop
+* with 1 us steps and no corners while the latch regenerates, the 5 mV time moved
+* by 100 ns
+tran 1u $&stop
 
 * transfer edge to DONE, searched from the middle of each conversion
 let from = s2 + 2.5*tick
