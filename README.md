@@ -44,7 +44,7 @@ Logarithmic Sub-Ranging". The design reference is doc/design.rst.
 ## Results
 
 Figures from `signoff run signoff/vinlog.toml` in the CI run of commit
-6e866fd on a clean clone. The latch core is simulated as Magic's
+8da00f7 on a clean clone. The latch core is simulated as Magic's
 capacitance-only extraction of its drawn layout (every bench that holds it
 reads the extracted netlist; signoff labels such a mixed netlist "schematic").
 Every other analog block is an xschem schematic with junction areas and
@@ -84,7 +84,7 @@ Rows that hold the design review's cases (doc/design_review.rst):
 | Gate-line buffer loop phase margin, c = 0 and 4 | at least 60 deg | 90.3 deg | slow | gbuf_loop |
 | Background against start-up calibration counts (R15) | within 1.5 counts | 0 | tt | logcal |
 | Recovered resistance of the five ranging sensors (R18) | within 1% | 0.605% | fast, 10 kOhm | ranging |
-| Decision residues against their thresholds, 10 dies, 85 C, 1.62 and 1.98 V (R19) | within 1 count | -0.441 counts | fast, 1.98 V | decision |
+| Decision residues against their thresholds, 10 dies, 85 C, 1.62 and 1.98 V (R19) | within 1 count | -0.372 counts | fast, 1.98 V | decision |
 | Latch core balance, OUTL against OUTR (vinlog_latch_core, extracted) | within 1% | -0.115% | fast | latch_balance |
 
 Every figure is at the three corners of the configuration (tt at 1.8 V and
@@ -92,7 +92,7 @@ Every figure is at the three corners of the configuration (tt at 1.8 V and
 and C) unless a row names fewer. At tt the same run reads a 320 kOhm sensor as
 321.0 kOhm (RANGE 7, VOUT 0.7336 V). The drawn latch core covers 38,861 um2,
 with no DRC error (Magic and the kit's KLayout deck) and an LVS match. The CI
-run took 31 min 28 s on 8 cores, over the 25 minutes aimed at; doc/cpu_time.rst
+run took 28 min 57 s on 8 cores, over the 25 minutes aimed at; doc/cpu_time.rst
 gives each bench's CPU time.
 
 The rows still open, with their reasons, are listed in signoff/pending, which
