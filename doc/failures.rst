@@ -275,7 +275,16 @@ Benches
   drops from 50 to 900 mV. latch_offset measures it that way.
 - With transient steps of up to 1 us, the decision bench's 5 mV time moved by
   about 100 ns (three counts) against steps of 0.1 us, and the residues landed
-  a count away from their thresholds at tt. The bench keeps steps of 0.1 us.
+  a count away from their thresholds at tt. The bench first kept steps of 0.1 us
+  throughout (148 s a die at fast). It now takes steps of up to 1 us and gives
+  ngspice a PWL corner every 0.1 us for 7 us after each transfer, which holds
+  the step while the latch regenerates. On fast, 1.62 V, die 1 the six times
+  then agree with the 0.1 us run within 3 ns and the landing within 0.03 count,
+  in 40 s. A 1 MHz sine on a guard capacitor in place of the corners was 4 ns
+  off, and a PULSE source with the same period was not honoured (100 ns off).
+- The idac bench run with 1 us steps and each current read at one instant in
+  place of its 0.5 us average gave one-tick currents from 16 to 250 nA at
+  0.1 uA over 30 dies. The bench keeps steps of 0.2 us and the averages.
 - Trapezoidal integration rang on the compliance bench's 100 Ohm meter and gave
   currents 8% off. The bench integrates with gear.
 - In the first CI run on the extracted core, 4 of the 40 offset dies read
