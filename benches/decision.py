@@ -4,8 +4,11 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import law  # noqa: E402
+
 COUNT_NS = 31.25
-FRACTIONS = {'up': 243 / 1024, 'gain1': 538 / 1024, 'gain2': 709 / 1024, 'down': 965 / 1024}
+FRACTIONS = {name: fraction / 1024 for name, fraction in law.FRACTIONS.items()}
 FIGURE = re.compile(r'^\s*(t_[a-z0-9]+_ns)\s*=\s*(\S+)\s*$')
 NEEDED = ('t_cal5_ns', 't_cal40_ns') + tuple('t_%s_ns' % name for name in FRACTIONS)
 

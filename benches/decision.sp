@@ -1,5 +1,17 @@
 vinlog decision: where the four decision residues land against their thresholds
 
+* the bias cell comes first in every block deck of the model, so that it takes
+* the same mismatch draws in each
+.include $ROOT/benches/bench_lines.spice
+vsupply vdd 0 {vdd}
+ibias ibp 0 100n
+ribias ibp 0 10g
+cpin ibp 0 2p
+rpin ibp ib 100
+xbias vdd 0 ib vb vcm pre gbuf gbuf_n lat_en lat_en_n det_en det_en_n ota ota_n ilat idet iota
++ vinlog_bias
+
+.param f_up=213 f_gain1=538 f_gain2=709 f_down=994
 .param tick=13.0208333u edge=2n transfer=50n gap={tick} grid=0.1u
 .param s2=2u s3={s2+4*tick}
 + s4={s3+4*tick+gap} s5={s4+4*tick+gap} s6={s5+4*tick+gap} s7={s6+4*tick+gap}
@@ -52,21 +64,18 @@ vdrop drop_o drop_i pwl(0 0 {start} 0 {start+200n} {drop} {start+2.5*tick} {drop
 .ends
 
 * a 5 mV and a 40 mV calibration as the controller alternates them, then the drops
-* of the four thresholds (fractions 243, 538, 709 and 965 of 1024 of the log span
-* from 5 to 40 mV of residue, 40 mV being VCAL through every unit), each after idle
+* of the four thresholds (fractions f_* of 1024 of the log span from 5 to 40 mV of
+* residue, 40 mV being VCAL through every unit), each after idle
 xcal5 0 c1 0 c2 0 c3 0 c4 0 c5 0 c6 0 c7 0 c8 0 c9 0 c10 conversion start={s2} cal0=1 hold7=1
 xcal40 c1 d1 c2 d2 c3 d3 c4 d4 c5 d5 c6 d6 c7 d7 c8 d8 c9 d9 c10 d10 conversion start={s3} cal0=1 cal7=1
 xup d1 e1 d2 e2 d3 e3 d4 e4 d5 e5 d6 e6 d7 e7 d8 e8 d9 e9 d10 e10 conversion start={s4} sample=1
-+ drop={1.1*exp(log(8)*243/1024)/8}
++ drop={1.1*exp(log(8)*f_up/1024)/8}
 xgain1 e1 f1 e2 f2 e3 f3 e4 f4 e5 f5 e6 f6 e7 f7 e8 f8 e9 f9 e10 f10 conversion start={s5} sample=1
-+ drop={1.1*exp(log(8)*538/1024)/8}
++ drop={1.1*exp(log(8)*f_gain1/1024)/8}
 xgain2 f1 g1 f2 g2 f3 g3 f4 g4 f5 g5 f6 g6 f7 g7 f8 g8 f9 g9 f10 g10 conversion start={s6} sample=1
-+ drop={1.1*exp(log(8)*709/1024)/8}
++ drop={1.1*exp(log(8)*f_gain2/1024)/8}
 xdown g1 en_s g2 az_s g3 st_s g4 sp_s g5 sc0_s g6 sc7_s g7 sn0_s g8 sn7_s g9 det_s g10 drop_s
-+ conversion start={s7} sample=1 drop={1.1*exp(log(8)*965/1024)/8}
-
-.include $ROOT/benches/bench_lines.spice
-vsupply vdd 0 {vdd}
++ conversion start={s7} sample=1 drop={1.1*exp(log(8)*f_down/1024)/8}
 
 * control lines through kit cells
 ren en_s en_in 1k
@@ -91,11 +100,7 @@ xpre pre pre_n vdd 0 bench_low
 xgbuf gbuf gbuf_n vdd 0 bench_low
 xota ota ota_n vdd 0 bench_low
 
-* bench bias sink, calibration reference and sensor behind their impedances
-ibias ibp 0 100n
-ribias ibp 0 10g
-cpin ibp 0 2p
-rpin ibp ib 100
+* calibration reference and sensor behind their impedances
 vcal_source vcal_source 0 1.1
 rcal vcal_source vcal 50
 ccal vcal 0 2p
@@ -104,8 +109,6 @@ csense_p sense_p 0 2p
 vsense_n sense_n_source 0 0
 rsense_n sense_n_source sense_n 10
 
-xbias vdd 0 ib vb vcm pre gbuf gbuf_n lat_en lat_en_n det_en det_en_n ota ota_n ilat idet iota
-+ vinlog_bias
 * the idle IDAC's 256 unit gates on VB, as a capacitor because the IDAC stays
 * off here and its 512 devices would triple the run time
 cvb vb 0 55p
@@ -117,7 +120,7 @@ xload done 0 0 vdd vdd done_n sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(lat_st) v(done)
+save v(lat_st) v(done) v(vdd)
 let stop = s7 + 4*tick + 1u
 * with 1 us steps and no corners while the latch regenerates, the 5 mV time moved
 * by 100 ns
@@ -143,6 +146,7 @@ let t_gain1_ns = t_gain1*1e9
 let t_gain2_ns = t_gain2*1e9
 let t_down_ns = t_down*1e9
 print t_cal5_ns t_cal40_ns t_up_ns t_gain1_ns t_gain2_ns t_down_ns
+meas tran supply_v find v(vdd) at=1u
 rusage
 .endc
 .end

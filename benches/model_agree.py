@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""The model's count law against the transistors' counter codes.
+
+The law count = c5 - slope ln(v / v5) is fitted on the 5 and 40 mV start-up
+conversions alone, by their resolve times, and predicts the codes of the other
+40 mV-path conversions, whose VCAL gives residues between the two. The die's
+CLK_CNT phase is read off the fitted conversions, whose codes and times both
+are known.
+"""
+
+import math
+import os
+import re
+import sys
+
+CONVERSION = re.compile(r'^vinlog_conversion kind=(\d+) count=(\d+) time_ns=(\d+)$')
+RESOLVE = re.compile(r'^conversion (\d+) resolve_ns (\S+) vcal_v (\S+)$')
+SAMPLE, CAL5, CAL40 = 1, 2, 3
+UNITS = 8
+COUNT_FULL = 511
+COUNT_NS = 31.25
+
+
+class AgreeError(Exception):
+    pass
+
+
+def positive(name, text):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise AgreeError(f'{name} is not a number: {text!r}') from error
+    if not math.isfinite(value) or value <= 0:
+        raise AgreeError(f'{name} out of range: {text}')
+    return value
+
+
+def read_log(text):
+    """Calibration conversions in order, as (kind, code, resolve time in counts, drop equivalent)."""
+    codes, resolves = [], {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith('vinlog_conversion'):
+            match = CONVERSION.match(line)
+            if not match:
+                raise AgreeError(f'cannot read {line!r}')
+            kind, code = int(match.group(1)), int(match.group(2))
+            if kind not in (SAMPLE, CAL5, CAL40) or code > COUNT_FULL:
+                raise AgreeError(f'impossible conversion {line!r}')
+            codes.append((kind, code))
+        elif line.startswith('conversion '):
+            match = RESOLVE.match(line)
+            if not match:
+                raise AgreeError(f'cannot read {line!r}')
+            resolves[int(match.group(1))] = (positive('resolve_ns', match.group(2)),
+                                             positive('vcal_v', match.group(3)))
+    if not codes:
+        raise AgreeError('no conversion in the log')
+    if sorted(resolves) != list(range(1, len(codes) + 1)):
+        raise AgreeError(f'{len(codes)} conversions but resolve times for {sorted(resolves)}')
+    result = []
+    for k, (kind, code) in enumerate(codes):
+        if kind == SAMPLE:
+            continue
+        resolve_ns, vcal = resolves[k + 1]
+        result.append((kind, code, resolve_ns / COUNT_NS, vcal / UNITS if kind == CAL5 else vcal))
+    return result
+
+
+def split(conversions):
+    """The fit conversions (start-up 5 mV ones and the first 40 mV one) and the rest."""
+    cal5 = [c for c in conversions if c[0] == CAL5]
+    cal40 = [c for c in conversions if c[0] == CAL40]
+    if len(cal5) < 4 or len(cal40) < 2:
+        raise AgreeError(f'{len(cal5)} 5 mV and {len(cal40)} 40 mV conversions, too few')
+    if COUNT_FULL in [code for _, code, _, _ in cal5[:4] + cal40[:1]]:
+        raise AgreeError('a calibration count never stopped')
+    return cal5[:4] + cal40[:1], cal40[1:]
+
+
+def phase(fitted):
+    """The offset u with code = floor(time + u) on every fitted conversion, the middle
+    of the interval that they allow, or their mean if no single u fits them all."""
+    low = max(code - time for _, code, time, _ in fitted)
+    high = min(code - time + 1 for _, code, time, _ in fitted)
+    if low < high:
+        return (low + high) / 2
+    return sum(code - time for _, code, time, _ in fitted) / len(fitted) + 0.5
+
+
+def worst(values):
+    """The value of largest magnitude, the first of equals."""
+    return max(values, key=abs)
+
+
+def figures(text):
+    fitted, compared = split(read_log(text))
+    five = [c for c in fitted if c[0] == CAL5]
+    forty = [c for c in fitted if c[0] == CAL40]
+    v5 = sum(v for *_, v in five) / len(five)
+    v40 = forty[0][3]
+    t5 = sum(t for _, _, t, _ in five) / len(five)
+    t40 = forty[0][2]
+    if not t5 > t40:
+        raise AgreeError('the 5 mV conversions resolved no later than the 40 mV one')
+    slope = (t5 - t40) / math.log(v40 / v5)
+    offset = phase(fitted)
+
+    result = {'counts_per_efold': slope, 'c5_code': max(code for _, code, _, _ in five)}
+    diffs, errors = [], []
+    for _, code, time, drop in compared:
+        model_time = t5 - slope * math.log(drop / v5)
+        model_code = math.floor(model_time + offset)
+        residue = f'{drop / 27.5 * 1e3:.1f}'.replace('.', 'mv')
+        result[f'code_{residue}'] = code
+        result[f'model_{residue}'] = model_code
+        diffs.append(model_code - code)
+        errors.append(model_time - time)
+    result['count_diff'] = worst(diffs)
+    result['law_err_counts'] = worst(errors)
+    return result
+
+
+def main():
+    path = os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'run.log')
+    if not os.path.isfile(path):
+        print(f'model_agree: missing {path}', file=sys.stderr)
+        return 1
+    try:
+        with open(path) as handle:
+            result = figures(handle.read())
+    except AgreeError as error:
+        print(f'model_agree: {error}', file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f'{name} = {value:.6g}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,121 @@
+vinlog model_agree: counts of eight residues through the controller's calibration path
+.include $ROOT/spice/vinlog_ctrl_xspice.spice
+* outputs follow their clock edge by 100 ns, so that d_cosim can hand them over
+* without cutting back an analog step that Icarus has already passed
+.model vinlog_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/vinlog_ctrl_cosim.vvp"] delay=100n
+
+.param tick=13.0208333u trst=5u
+.param tstop={56*tick}
+.csparam tick={tick}
+.csparam tstop={tstop}
+.csparam half={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* bench bias sink, reference and clocks behind their source impedances
+ibias ibp 0 100n
+ribias ibp 0 10g
+rib ibp ib 100
+cib ib 0 2p
+* VCAL through the start-up calibration and the first background pair. The first
+* conversion's track tick starts 2.5 ticks in; each change falls in the hold tick
+* of the conversion before the one that it serves. The 40 mV conversions after the
+* first see 0.225, 0.388 and 0.580 V (8.18, 14.1 and 21.1 mV of residue), and the
+* background one 0.976 V (35.5 mV)
+.param ramp=1u
+vcal vcalp 0 pwl(0 1.1 {13*tick} 1.1 {13*tick+ramp} 0.225 {17*tick} 0.225 {17*tick+ramp} 1.1
++ {21*tick} 1.1 {21*tick+ramp} 0.388 {25*tick} 0.388 {25*tick+ramp} 1.1
++ {29*tick} 1.1 {29*tick+ramp} 0.580 {33*tick} 0.580 {33*tick+ramp} 1.1
++ {50*tick} 1.1 {50*tick+ramp} 0.976 {54*tick} 0.976 {54*tick+ramp} 1.1)
+rcal vcalp vcal 50
+ccal vcal 0 2p
+vclk clkp 0 pulse(0 {vdd} {tick/2} 2n 2n {tick/2-2n} {tick})
+rclk clkp clk 50
+vrst rstp 0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
+rrst rstp rst 50
+vri2 ri2 0 0
+vri1 ri1p 0 {vdd}
+rri1 ri1p ri1 50
+vri0 ri0 0 0
+
+* CLK_CNT reaches no analog node, so it enters the controller as a digital clock;
+* its phase against CLK_SEQ moves by two thirds of a count every sample period
+vcnt cntctl 0 1
+acnt cntctl clk_cnt cnt_osc
+.model cnt_osc d_osc cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-10 fall_delay=1e-10
+
+* the sample at c = 2 sees a 0.388 V drop behind the sensor's impedance
+vdrop dropp 0 0.388
+rsens dropp sp 240k
+csens sp 0 2p
+rkel 0 sn 10
+
+* controller, its pin buffers and the line cells of the latch, detector and bias
+xctrl vdd 0 clk_c rst_c 0 ri1_c 0 done_c
++ idac_en4_c idac_en3_c idac_en2_c idac_en1_c idac_en0_c gbuf_pre_c gbuf_en_c
++ lat_en_c lat_az_c lat_st_c lat_sp_c lat_sc0_c lat_sc7_c lat_sn0_c lat_sn7_c det_en_c
++ ota_en_c amp_xv_c amp_xo_c amp_sp_c amp_sn_c amp_cf2_c amp_cf1_c amp_cf0_c
++ range3_c range2_c range1_c range0_c valid_c step_c cal_done_c clk_cnt vinlog_ctrl_x
+xin_clk clk 0 0 vdd vdd clk_c sky130_fd_sc_hd__buf_1
+xin_rst rst 0 0 vdd vdd rst_c sky130_fd_sc_hd__buf_1
+xin_ri1 ri1 0 0 vdd vdd ri1_c sky130_fd_sc_hd__buf_1
+xdone done 0 0 vdd vdd done_c sky130_fd_sc_hd__buf_1
+xout_cal cal_done_c 0 0 vdd vdd cal sky130_fd_sc_hd__buf_4
+ccal_done cal 0 5p
+xb_gbuf_pre gbuf_pre_c 0 0 vdd vdd gbuf_pre sky130_fd_sc_hd__buf_2
+xb_gbuf_en gbuf_en_c 0 0 vdd vdd gbuf_en sky130_fd_sc_hd__buf_2
+xi_gbuf_en gbuf_en_c 0 0 vdd vdd gbuf_en_n sky130_fd_sc_hd__inv_2
+xb_lat_en lat_en_c 0 0 vdd vdd lat_en sky130_fd_sc_hd__buf_2
+xi_lat_en lat_en_c 0 0 vdd vdd lat_en_n sky130_fd_sc_hd__inv_2
+xb_lat_az lat_az_c 0 0 vdd vdd lat_az sky130_fd_sc_hd__buf_2
+xi_lat_az lat_az_c 0 0 vdd vdd lat_az_n sky130_fd_sc_hd__inv_2
+xb_lat_st lat_st_c 0 0 vdd vdd lat_st sky130_fd_sc_hd__buf_2
+xi_lat_st lat_st_c 0 0 vdd vdd lat_st_n sky130_fd_sc_hd__inv_2
+xb_lat_sp lat_sp_c 0 0 vdd vdd lat_sp sky130_fd_sc_hd__buf_2
+xi_lat_sp lat_sp_c 0 0 vdd vdd lat_sp_n sky130_fd_sc_hd__inv_2
+xb_lat_sc0 lat_sc0_c 0 0 vdd vdd lat_sc0 sky130_fd_sc_hd__buf_2
+xi_lat_sc0 lat_sc0_c 0 0 vdd vdd lat_sc0_n sky130_fd_sc_hd__inv_2
+xb_lat_sc7 lat_sc7_c 0 0 vdd vdd lat_sc7 sky130_fd_sc_hd__buf_2
+xi_lat_sc7 lat_sc7_c 0 0 vdd vdd lat_sc7_n sky130_fd_sc_hd__inv_2
+xb_lat_sn0 lat_sn0_c 0 0 vdd vdd lat_sn0 sky130_fd_sc_hd__buf_2
+xi_lat_sn0 lat_sn0_c 0 0 vdd vdd lat_sn0_n sky130_fd_sc_hd__inv_2
+xb_lat_sn7 lat_sn7_c 0 0 vdd vdd lat_sn7 sky130_fd_sc_hd__buf_2
+xi_lat_sn7 lat_sn7_c 0 0 vdd vdd lat_sn7_n sky130_fd_sc_hd__inv_2
+xb_det_en det_en_c 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
+xi_det_en det_en_c 0 0 vdd vdd det_en_n sky130_fd_sc_hd__inv_2
+xb_ota_en ota_en_c 0 0 vdd vdd ota_en sky130_fd_sc_hd__buf_2
+xi_ota_en ota_en_c 0 0 vdd vdd ota_en_n sky130_fd_sc_hd__inv_2
+
+xbias vdd 0 ib vb vcm gbuf_pre gbuf_en gbuf_en_n lat_en lat_en_n det_en det_en_n ota_en ota_en_n
++ ilat idet iota vinlog_bias
+* the IDAC's 256 unit gates on VB, as a capacitor because the IDAC's 512 devices
+* would triple the run time; the drop comes from the source above
+cvb vb 0 55p
+xcore vdd 0 ilat sp sn vcal lat_en lat_en_n lat_az lat_az_n lat_st lat_st_n lat_sp lat_sp_n
++ lat_sc0 lat_sc0_n lat_sc7 lat_sc7_n lat_sn0 lat_sn0_n lat_sn7 lat_sn7_n outl outr vinlog_latch_core
+xresolve vdd 0 idet det_en det_en_n outl outr done vinlog_resolve
+
+.option klu reltol=1e-4 gmin=1e-15
+.control
+set num_threads=1
+save v(vcal) v(lat_sn0) v(done)
+tran 1u $&tstop
+
+* each conversion's transfer, DONE, and VCAL in its hold tick, in the order the
+* controller reports them
+let k = 1
+repeat 11
+  unlet t_xfer t_done t_hold resolve_ns vcal_v
+  meas tran t_xfer when v(lat_sn0)=$&half rise=$&k
+  let from = t_xfer
+  meas tran t_done when v(done)=$&half rise=1 from=$&from
+  let t_hold = t_xfer - 1.5*tick
+  meas tran vcal_v find v(vcal) at=$&t_hold
+  let resolve_ns = (t_done - t_xfer)*1e9
+  echo "conversion $&k resolve_ns $&resolve_ns vcal_v $&vcal_v"
+  let k = k + 1
+end
+rusage
+.endc
+.end
