@@ -73,8 +73,6 @@ def split(conversions):
     cal40 = [c for c in conversions if c[0] == CAL40]
     if len(cal5) < 4 or len(cal40) < 2:
         raise AgreeError(f'{len(cal5)} 5 mV and {len(cal40)} 40 mV conversions, too few')
-    if COUNT_FULL in [code for _, code, _, _ in cal5[:4] + cal40[:1]]:
-        raise AgreeError('a calibration count never stopped')
     return cal5[:4] + cal40[:1], cal40[1:]
 
 
@@ -94,9 +92,14 @@ def worst(values):
 
 
 def figures(text):
+    """The figures, or the 5 mV code alone when a fitted conversion never resolved
+    in its window, so that its resolve time means nothing and no law can be fitted."""
     fitted, compared = split(read_log(text))
     five = [c for c in fitted if c[0] == CAL5]
     forty = [c for c in fitted if c[0] == CAL40]
+    if COUNT_FULL in [code for _, code, _, _ in fitted]:
+        print('model_agree: a calibration count saturated, so no law is fitted', file=sys.stderr)
+        return {'c5_code': max(code for _, code, _, _ in five)}
     v5 = sum(v for *_, v in five) / len(five)
     v40 = forty[0][3]
     t5 = sum(t for _, _, t, _ in five) / len(five)

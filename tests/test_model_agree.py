@@ -70,8 +70,9 @@ class BadInput(unittest.TestCase):
     def test_missing_time_fails(self):
         self.assertEqual(self.run_main('model_agree_missing.log'), 1)
 
-    def test_saturated_calibration_fails(self):
-        self.assertEqual(self.run_main('model_agree_saturated.log'), 1)
+    def test_saturated_calibration_gives_its_code_alone(self):
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(figures('model_agree_saturated.log'), {'c5_code': 511})
 
     def test_empty_log_fails(self):
         with self.assertRaises(model_agree.AgreeError):

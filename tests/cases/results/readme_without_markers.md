@@ -1,0 +1,3 @@
+# vinlog
+
+no markers here
