@@ -16,7 +16,7 @@ xbias vdd 0 ib vb vcm pre gbuf gbuf_n lat_en lat_en_n det_en det_en_n ota ota_n 
 .param s2=2u s3={s2+4*tick}
 + s4={s3+4*tick+gap} s5={s4+4*tick+gap} s6={s5+4*tick+gap} s7={s6+4*tick+gap}
 .csparam tick={tick} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} half={vdd/2}
-.option klu reltol=1e-5 gmin=1e-15
+.option klu reltol=1e-5
 
 * one conversion of four ticks (L = 2): a sample of the sensor drop, or a
 * calibration with unit 0 (cal0) or every unit (cal7) on VCAL and the rest on

@@ -51,9 +51,16 @@ def simulate(folder, name, header, netlist):
         result = subprocess.run(['ngspice', '-b', path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
-    if result.returncode != 0 or re.search(r'^\s*Error', text, re.M):
-        raise ModelError(f'ngspice failed on {name}; see {log}')
+    check_run(name, result.returncode, text, log)
     return text
+
+
+def check_run(name, status, text, log):
+    if status != 0 or re.search(r'^\s*Error', text, re.M):
+        raise ModelError(f'ngspice failed on {name}; see {log}')
+    # without an operating point the bias is still settling when the deck begins
+    if 'Transient op started' in text:
+        raise ModelError(f'{name} found no operating point; see {log}')
 
 
 def figures(text, names, source):

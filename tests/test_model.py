@@ -242,6 +242,15 @@ class Bench(unittest.TestCase):
         self.assertEqual(lines[1:3], ['.include /h.spice', '.include /n.spice'])
         self.assertNotIn('$ROOT', text)
 
+    def test_a_run_without_operating_point_fails(self):
+        error_model.check_run('decision', 0, 'Note: True gmin stepping completed\n', 'log')
+        with self.assertRaises(error_model.ModelError):
+            error_model.check_run('decision', 0, 'Note: Transient op started\n', 'log')
+        with self.assertRaises(error_model.ModelError):
+            error_model.check_run('decision', 1, '', 'log')
+        with self.assertRaises(error_model.ModelError):
+            error_model.check_run('decision', 0, 'Error: no such vector\n', 'log')
+
     def test_missing_environment_fails(self):
         saved = os.environ.pop('SIGNOFF_DIR', None)
         try:
