@@ -213,7 +213,7 @@ module vinlog_ctrl_core (
   logic       run;
   logic [5:0] tick;
   logic [2:0] index;
-  logic [2:0] index_next;
+  logic [2:0] index_decided;  // set by each sample's decision, taken at the period's end
   logic       step;
   logic [1:0] gain;
   logic [3:0] range_code;
@@ -224,56 +224,58 @@ module vinlog_ctrl_core (
   wire        stopped;
   wire [8:0]  count;
 
-  // next tick
-  logic       run_n;
-  logic [5:0] tick_n;
-  logic [2:0] index_n;
+  // the values for the next tick (suffix _next; _n and _N mean active-low)
+  logic       run_next;
+  logic [5:0] tick_next;
+  logic [2:0] index_next;
   always_comb begin
-    run_n   = run;
-    tick_n  = tick + 6'd1;
-    index_n = index;
+    run_next   = run;
+    tick_next  = tick + 6'd1;
+    index_next = index;
     if (!run) begin
-      index_n = init_index;
+      index_next = init_index;
       if (tick == 6'd31) begin
-        run_n  = 1'b1;
-        tick_n = 6'd0;
+        run_next  = 1'b1;
+        tick_next = 6'd0;
       end
-    end else if (tick == 6'd63) index_n = index_next;
+    end else if (tick == 6'd63) index_next = index_decided;
   end
 
   // lines that change on the rising edge, for the tick that starts
-  wire [3:0] conv_n = conversion(run_n, tick_n, index_n);
-  wire [1:0] kind_n = conv_n[3:2];
-  wire [1:0] phase_n = conv_n[1:0];
-  wire [6:0] t_n = {1'b0, tick_n};
-  wire [6:0] l_n = latch_tick(index_n);
-  wire [6:0] a_n = amp_tick(index_n);
-  wire [6:0] m_n = main_tick(index_n);
+  wire [3:0] conv_next = conversion(run_next, tick_next, index_next);
+  wire [1:0] kind_next = conv_next[3:2];
+  wire [1:0] phase_next = conv_next[1:0];
+  wire [6:0] t_next = {1'b0, tick_next};
+  wire [6:0] l_next = latch_tick(index_next);
+  wire [6:0] a_next = amp_tick(index_next);
+  wire [6:0] m_next = main_tick(index_next);
 
-  wire lat_en_d = kind_n != KIND_NONE;
-  wire lat_az_d = lat_en_d && phase_n != PHASE_WINDOW;
-  wire st_rise_d = lat_en_d && phase_n == PHASE_TRACK;
-  wire det_en_d = lat_en_d && phase_n == PHASE_WINDOW;
-  wire sp_rise_d = run_n && t_n == 7'd0;
-  wire sc0_rise_d = (kind_n == KIND_CAL5 || kind_n == KIND_CAL40) && phase_n == PHASE_TRACK;
-  wire sc7_rise_d = kind_n == KIND_CAL40 && phase_n == PHASE_TRACK;
-  wire sn7_d = kind_n == KIND_CAL5;
-  wire [4:0] idac_rise_d = sp_rise_d ? group_mask(index_n) : 5'd0;
-  wire pre_rise_d = run_n ? (tick_n == 6'd63 || tick_n == 6'd0) : tick_n == 6'd31;
+  wire lat_en_d = kind_next != KIND_NONE;
+  wire lat_az_d = lat_en_d && phase_next != PHASE_WINDOW;
+  wire st_rise_d = lat_en_d && phase_next == PHASE_TRACK;
+  wire det_en_d = lat_en_d && phase_next == PHASE_WINDOW;
+  wire sp_rise_d = run_next && t_next == 7'd0;
+  wire sc0_rise_d = (kind_next == KIND_CAL5 || kind_next == KIND_CAL40)
+                    && phase_next == PHASE_TRACK;
+  wire sc7_rise_d = kind_next == KIND_CAL40 && phase_next == PHASE_TRACK;
+  wire sn7_d = kind_next == KIND_CAL5;
+  wire [4:0] idac_rise_d = sp_rise_d ? group_mask(index_next) : 5'd0;
+  wire pre_rise_d = run_next ? (tick_next == 6'd63 || tick_next == 6'd0) : tick_next == 6'd31;
 
   // the buffer keeps the gate line after the IDAC turns off, so the units' turn-off
   // charge never reaches the reference and the copies fed from it, and lets it go
   // only after the latch has regenerated
-  wire [6:0] gbuf_end_n = (a_n + 7'd1 > l_n + 7'd2) ? a_n + 7'd1 : l_n + 7'd2;
-  wire gbuf_tail_d = run_n && t_n >= a_n && t_n < gbuf_end_n;
+  wire [6:0] gbuf_end_next = (a_next + 7'd1 > l_next + 7'd2) ? a_next + 7'd1 : l_next + 7'd2;
+  wire gbuf_tail_d = run_next && t_next >= a_next && t_next < gbuf_end_next;
 
   // a stepping sample keeps the amplifier off once the decision is known; while
   // the OTA is off, X and OUT rest on VCM through AMP_XV and AMP_XO
-  wire amp_sn_d = run_n && t_n >= m_n && t_n < m_n + 7'd8 && !step;
-  wire ota_d = run_n && ((t_n + 7'd1 >= a_n && t_n < m_n && !(t_n >= l_n + 7'd3 && step))
-                         || amp_sn_d);
-  wire amp_xo_d = !(ota_d && t_n >= a_n);
-  wire valid_d = amp_sn_d && t_n >= m_n + 7'd4;
+  wire amp_sn_d = run_next && t_next >= m_next && t_next < m_next + 7'd8 && !step;
+  wire ota_d = run_next && ((t_next + 7'd1 >= a_next && t_next < m_next
+                             && !(t_next >= l_next + 7'd3 && step))
+                            || amp_sn_d);
+  wire amp_xo_d = !(ota_d && t_next >= a_next);
+  wire valid_d = amp_sn_d && t_next >= m_next + 7'd4;
   wire [2:0] cf_d = !amp_sn_d ? 3'b000 : gain == 2'd0 ? 3'b001 : gain == 2'd1 ? 3'b011 : 3'b111;
 
   // conversion that ends at this edge
@@ -312,7 +314,7 @@ module vinlog_ctrl_core (
       run <= 1'b0;
       tick <= 6'd63;
       index <= 3'd4;
-      index_next <= 3'd4;
+      index_decided <= 3'd4;
       step <= 1'b0;
       gain <= 2'd0;
       range_code <= 4'd0;
@@ -335,18 +337,18 @@ module vinlog_ctrl_core (
       cf_q <= 3'd0;
       valid_q <= 1'b0;
     end else begin
-      run <= run_n;
-      tick <= tick_n;
-      index <= index_n;
+      run <= run_next;
+      tick <= tick_next;
+      index <= index_next;
 
       if (window_end && kind == KIND_SAMPLE) begin
         step <= step_up || step_down;
         gain <= above_gain1 ? 2'd0 : above_gain2 ? 2'd1 : 2'd2;
-        index_next <= index - {2'b00, step_up} + {2'b00, step_down};
+        index_decided <= index - {2'b00, step_up} + {2'b00, step_down};
       end
       if (window_end && kind == KIND_CAL5) acc_5mv <= acc_5mv_d[10:0];
       if (window_end && kind == KIND_CAL40) acc_40mv <= acc_40mv_d[10:0];
-      if (valid_d && !valid_q) range_code <= 4'(3 * index_n + gain);
+      if (valid_d && !valid_q) range_code <= 4'(3 * index_next + gain);
 
       lat_en_q <= lat_en_d;
       lat_az_q <= lat_az_d;

@@ -63,7 +63,7 @@ module vinlog_ctrl_harness #(
   int edges = 0;
   int sample = -1;
   int index = 4;
-  int index_next = 4;
+  int index_decided = 4;
   bit step = 0, step_before = 0;
   int direction = 0;
   int gain = 0;
@@ -225,7 +225,7 @@ module vinlog_ctrl_harness #(
       h = 2 * t + half;
       if (h == 0) begin
         sample = (n - 32) / 64;
-        index = (sample == 0) ? ((RANGE_INIT > 4) ? 4 : RANGE_INIT) : index_next;
+        index = (sample == 0) ? ((RANGE_INIT > 4) ? 4 : RANGE_INIT) : index_decided;
         step_before = (sample == 0) ? 0 : step;
       end
       c = index;
@@ -242,7 +242,7 @@ module vinlog_ctrl_harness #(
       if (status[VALID]) range_code = 3 * c + gain;
       status[6:3] = 4'(range_code);
       if (h == 2 * (latch_tick[c] + 2)) begin
-        index_next = c + direction;
+        index_decided = c + direction;
         index_seen.push_back(c);
         step_seen.push_back(step);
         valid_seen.push_back(!step);

@@ -187,7 +187,7 @@ module vinlog_ctrl_tb;
     // a latch that never resolves reads below the window, compliance above it
     restart(4, 100.0);
     harness.run_samples(1);
-    check(harness.step_seen[$] && harness.index_next == 3, "unresolved count steps the current up");
+    check(harness.step_seen[$] && harness.index_decided == 3, "unresolved count steps the current up");
     restart(4, 100.0e6);
     harness.run_samples(2);
     check(harness.valid_seen[$] && outputs[6:3] == 4'd14, "out of compliance holds index 4, gain 1.0");
