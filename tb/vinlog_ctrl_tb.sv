@@ -16,7 +16,7 @@ module vinlog_ctrl_tb;
       .DONE      (DONE)
   );
 
-  real fraction[4] = '{0.237, 0.525, 0.692, 0.942};
+  real fraction[4] = '{0.208, 0.525, 0.692, 0.971};
 
   task automatic check(input bit ok, input string what);
     harness.check(ok, what);
@@ -128,7 +128,9 @@ module vinlog_ctrl_tb;
 
   int first;
   real drops[$];
-  real sweep[11] = '{0.86, 0.88, 0.90, 0.92, 0.94, 0.96, 0.97, 0.98, 0.99, 1.01, 1.05};
+  // drops at index c across the band between stepping up from c + 1 (0.212 V times
+  // the ratio, 0.83 to 0.865 V) and stepping down from c (1.035 V)
+  real sweep[11] = '{0.80, 0.82, 0.84, 0.86, 0.88, 0.92, 0.98, 1.02, 1.04, 1.06, 1.10};
   real threshold_start[4];
   real expected_count;
 
@@ -215,7 +217,8 @@ module vinlog_ctrl_tb;
     harness.model.ratio = 4.0;
 
     // latch time constant drifting by 20%, thresholds following
-    drops = '{0.41 * 0.92, 0.41 * 1.08, 0.58 * 0.92, 0.58 * 1.08, 0.225 * 1.08, 0.975 * 0.92};
+    drops = '{harness.boundary(1) * 0.92, harness.boundary(1) * 1.08, harness.boundary(2) * 0.92,
+             harness.boundary(2) * 1.08, harness.boundary(0) * 1.08, harness.boundary(3) * 0.92};
     harness.margin = 0.08;
     restart(0, sensor_for(drops[0], 0));
     for (int k = 0; k < 4; k++) threshold_start[k] = dut_threshold(k);
