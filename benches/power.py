@@ -2,7 +2,15 @@
 """Average power at 10 kOhm: supply charge of the active ticks of one sample period,
 from a transistor run of vinlog_analog driven by the controller's own lines, plus
 the settled idle current over the other ticks, plus the controller's power from its
-synthesised netlist with simulated activity."""
+synthesised netlist with simulated activity.
+
+The active window comes from the controller's line record: it runs from the
+record's start to the end of the period's last latch conversion (LAT_EN's last
+fall), rounded up to a whole tick, and the supply charge is integrated over it
+and SETTLE_TICKS more. The rest of the period is the idle window, whose charge is
+the idle current times its length, so the bench fails if any line moves in it:
+after the last conversion, or across the period's end (the record must end in
+the state it started in)."""
 
 import math
 import os
@@ -19,7 +27,14 @@ NAMES = ['IDAC_EN4', 'IDAC_EN3', 'IDAC_EN2', 'IDAC_EN1', 'IDAC_EN0', 'GBUF_PRE',
 ROW = re.compile(r'^lines (\d+(?:\.\d+)?) ([01]{31})$')
 TICK = 1.0 / 76800
 TICKS = 64
-ACTIVE_TICKS = 25
+# the charge is integrated until SETTLE_TICKS after the last conversion; the idle
+# current is averaged over IDLE_AVERAGE_TICKS after IDLE_WAIT_TICKS more
+SETTLE_TICKS = 2
+IDLE_WAIT_TICKS = 2
+IDLE_AVERAGE_TICKS = 2
+# changes this close after a tick edge (gate delays, a transfer after DONE)
+# belong to that edge
+SLACK_TICKS = 0.01
 EDGE = 1e-9
 T0 = 20e-6
 
@@ -46,6 +61,49 @@ def read_lines(text):
     return [(time, rows[time]) for time in times]
 
 
+def read_record(text):
+    """Rows of a whole record: its lines, and the period and tick that it states."""
+    rows = read_lines(text)
+    stated = {}
+    for name in ('tick_ns', 'period_ns'):
+        match = re.search(rf'^{name} = ([0-9]+(?:\.[0-9]+)?)$', text, re.M)
+        if not match:
+            raise PowerError(f'the line record states no {name}')
+        stated[name] = float(match.group(1)) * 1e-9
+    if not math.isclose(stated['tick_ns'], TICK, rel_tol=1e-6):
+        raise PowerError(f'the record\'s tick is {stated["tick_ns"] * 1e9:.4f} ns, '
+                         f'not {TICK * 1e9:.4f} ns')
+    if not math.isclose(stated['period_ns'], TICKS * TICK, rel_tol=1e-6):
+        raise PowerError(f'the record spans {stated["period_ns"] / TICK:.3f} ticks, not one '
+                         f'sample period of {TICKS}')
+    return rows
+
+
+def active_ticks(rows):
+    """Ticks from the record's start to the end of its last latch conversion; fails
+    if any line moves after that, or ends the record other than it started."""
+    lat_en = NAMES.index('LAT_EN')
+    falls = [time for (time, bits), (_, before) in zip(rows[1:], rows)
+             if before[lat_en] == '1' and bits[lat_en] == '0']
+    if not falls:
+        raise PowerError('the line record holds no latch conversion (LAT_EN never falls)')
+    end = math.ceil(falls[-1] / TICK - SLACK_TICKS)
+    for (time, bits), (_, before) in zip(rows[1:], rows):
+        if time > (end + SLACK_TICKS) * TICK:
+            moved = ', '.join(NAMES[bit] for bit in range(len(NAMES)) if bits[bit] != before[bit])
+            raise PowerError(f'{moved} moves at tick {time / TICK:.3f}, inside the idle window '
+                             f'that starts at tick {end} when the last latch conversion ends')
+    first, last = rows[0][1], rows[-1][1]
+    if first != last:
+        moved = ', '.join(NAMES[bit] for bit in range(len(NAMES)) if first[bit] != last[bit])
+        raise PowerError(f'{moved} ends the period other than it started it, so it moves in '
+                         'the idle window between periods')
+    if end + SETTLE_TICKS + IDLE_WAIT_TICKS + IDLE_AVERAGE_TICKS > TICKS:
+        raise PowerError(f'the last latch conversion ends at tick {end}, which leaves no idle '
+                         'window to measure')
+    return end + SETTLE_TICKS
+
+
 def pwl(rows, bit, vdd):
     """Points of one line, each change ramped over EDGE."""
     level = rows[0][1][bit] == '1'
@@ -60,7 +118,7 @@ def pwl(rows, bit, vdd):
     return f'pwl({text})'
 
 
-def deck(rows, vdd):
+def deck(rows, vdd, active):
     lines = ['vinlog power: one sample period at 10 kOhm from the controller\'s lines',
              f'.include {os.environ["SIGNOFF_HEADER"]}',
              f'.include {os.environ["SIGNOFF_NETLIST"]}',
@@ -82,11 +140,13 @@ def deck(rows, vdd):
     lines.append(f'xa {ports} vinlog_analog')
     for pin in ('range3', 'range2', 'range1', 'range0', 'valid', 'step', 'cal_done'):
         lines.append(f'c{pin} {pin} 0 5p')
-    active_end = T0 + ACTIVE_TICKS * TICK
+    active_end = T0 + active * TICK
+    idle_from = active_end + IDLE_WAIT_TICKS * TICK
+    idle_to = idle_from + IDLE_AVERAGE_TICKS * TICK
     lines += ['.option klu reltol=1e-4 gmin=1e-15', '.control', 'set num_threads=1', 'save i(vdd)',
-              f'tran 0.5u {active_end + 4 * TICK:.9g}',
+              f'tran 0.5u {idle_to:.9g}',
               f'meas tran q_active integ i(vdd) from={T0:.9g} to={active_end:.9g}',
-              f'meas tran i_idle avg i(vdd) from={active_end + 2 * TICK:.9g} to={active_end + 4 * TICK:.9g}',
+              f'meas tran i_idle avg i(vdd) from={idle_from:.9g} to={idle_to:.9g}',
               '.endc', '.end']
     return '\n'.join(lines) + '\n'
 
@@ -111,9 +171,12 @@ def logic_power(text):
     return value
 
 
-def total(q_active, i_idle, logic_uw, vdd):
-    """Supply currents are negative into the chip's VDD source, so they are negated."""
-    charge = -q_active + -i_idle * (TICKS - ACTIVE_TICKS) * TICK
+def total(q_active, i_idle, logic_uw, vdd, active):
+    """Supply currents are negative into the chip's VDD source, so they are negated;
+    active is the number of ticks that q_active covers."""
+    if not 0 < active < TICKS:
+        raise PowerError(f'an active window of {active} ticks does not fit a period of {TICKS}')
+    charge = -q_active + -i_idle * (TICKS - active) * TICK
     if charge <= 0:
         raise PowerError(f'supply charge of a period is not positive: {charge}')
     analog_uw = vdd * charge / (TICKS * TICK) * 1e6
@@ -145,19 +208,21 @@ def main():
         record = run(['vvp', '-n', os.path.join(folder, 'lines.vvp')], ROOT, os.path.join(folder, 'lines.log'))
         if not re.search(r'^model_errors = 0$', record, re.M):
             raise PowerError('the controller run reported model errors')
-        rows = read_lines(record)
+        rows = read_record(record)
+        active = active_ticks(rows)
         with open(os.path.join(folder, 'power.sp'), 'w') as handle:
-            handle.write(deck(rows, vdd).replace('{vdd}', f'{vdd}').replace('{vdd/2}', f'{vdd / 2}')
+            handle.write(deck(rows, vdd, active).replace('{vdd}', f'{vdd}').replace('{vdd/2}', f'{vdd / 2}')
                          .replace('{-vdd/2}', f'{-vdd / 2}'))
         log = run(['ngspice', '-b', 'power.sp'], folder, os.path.join(folder, 'power.log'))
         if re.search(r'^Error', log, re.M):
             raise PowerError('ngspice reported an error; see power.log')
         values = measure(log)
         logic = logic_power(run(['make', '-s', 'logic-power'], ROOT, os.path.join(folder, 'logic.log')))
-        analog_uw, power_uw = total(values['q_active'], values['i_idle'], logic, vdd)
+        analog_uw, power_uw = total(values['q_active'], values['i_idle'], logic, vdd, active)
     except PowerError as error:
         print(f'power: {error}', file=sys.stderr)
         return 1
+    print(f'active_ticks = {active}')
     print(f'idle_ua = {-values["i_idle"] * 1e6:.6g}')
     print(f'active_pc = {-values["q_active"] * 1e12:.6g}')
     print(f'analog_uw = {analog_uw:.6g}')

@@ -1,6 +1,7 @@
 import os
 import sys
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import power  # noqa: E402
@@ -43,24 +44,91 @@ class Lines(unittest.TestCase):
         self.assertEqual(len(pairs), 5)
 
 
+class Window(unittest.TestCase):
+    """The controller's record of one period at 10 kOhm from index 0: the last latch
+    conversion (the 40 mV calibration) ends at tick 23, so the window is 25 ticks."""
+
+    def test_known_window(self):
+        rows = power.read_record(case("power_record.txt"))
+        self.assertEqual(power.active_ticks(rows), 25)
+
+    def test_deck_integrates_the_window(self):
+        rows = power.read_record(case("power_record.txt"))
+        with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"}):
+            text = power.deck(rows, 1.8, 25)
+        end = power.T0 + 25 * power.TICK
+        self.assertIn(f"to={end:.9g}", text)
+        self.assertIn(f"from={end + 2 * power.TICK:.9g} to={end + 4 * power.TICK:.9g}", text)
+
+    def test_line_moving_in_the_idle_window_fails(self):
+        rows = power.read_record(case("power_record_idle_move.txt"))
+        with self.assertRaisesRegex(power.PowerError, r"VALID moves at tick 40\.000, inside the idle window"):
+            power.active_ticks(rows)
+
+    def test_line_left_changed_at_the_period_end_fails(self):
+        rows = power.read_record(case("power_record.txt"))
+        bit = power.NAMES.index("STEP")
+        rows[5:] = [(t, b[:bit] + "1" + b[bit + 1:]) for t, b in rows[5:]]
+        with self.assertRaisesRegex(power.PowerError, r"STEP ends the period other than it started"):
+            power.active_ticks(rows)
+
+    def test_no_conversion_fails(self):
+        rows = [(0.0, "0" * 31), (1e-6, "1" + "0" * 30), (2e-6, "0" * 31)]
+        with self.assertRaisesRegex(power.PowerError, "no latch conversion"):
+            power.active_ticks(rows)
+
+    def test_conversion_too_late_to_measure_idle_fails(self):
+        lat_en = power.NAMES.index("LAT_EN")
+        on = "0" * lat_en + "1" + "0" * (30 - lat_en)
+        rows = [(0.0, "0" * 31), (1e-6, on), (61 * power.TICK, "0" * 31)]
+        with self.assertRaisesRegex(power.PowerError, "no idle window"):
+            power.active_ticks(rows)
+
+    def test_missing_record_fails(self):
+        for text in ("", "model_errors = 0\n"):
+            with self.assertRaises(power.PowerError):
+                power.read_record(text)
+
+    def test_truncated_record_fails(self):
+        with self.assertRaisesRegex(power.PowerError, "states no tick_ns"):
+            power.read_record(case("power_record_truncated.txt"))
+
+    def test_garbled_record_fails(self):
+        with self.assertRaises(power.PowerError):
+            power.read_record(case("power_lines_garbled.txt"))
+        text = case("power_record.txt").replace("period_ns = 833333.333", "period_ns = 820312.5")
+        with self.assertRaisesRegex(power.PowerError, "not one sample period"):
+            power.read_record(text)
+
+
 class Sum(unittest.TestCase):
     def test_known_total(self):
         period = power.TICKS * power.TICK
-        idle_time = (power.TICKS - power.ACTIVE_TICKS) * power.TICK
+        idle_time = (power.TICKS - 25) * power.TICK
         # 1 uA idle and 10 pC of active charge at 1.8 V
-        analog, whole = power.total(-10e-12, -1e-6, 2.0, 1.8)
+        analog, whole = power.total(-10e-12, -1e-6, 2.0, 1.8, 25)
         expected = 1.8 * (10e-12 + 1e-6 * idle_time) / period * 1e6
         self.assertAlmostEqual(analog, expected)
         self.assertAlmostEqual(whole, expected + 2.0)
 
+    def test_longer_window_leaves_less_idle(self):
+        short = power.total(-10e-12, -1e-6, 0.0, 1.8, 25)[0]
+        long = power.total(-10e-12, -1e-6, 0.0, 1.8, 35)[0]
+        self.assertAlmostEqual(short - long, 1.8 * 1e-6 * 10 / power.TICKS * 1e6)
+
     def test_doubling_idle_raises(self):
-        low = power.total(-10e-12, -1e-6, 0.0, 1.8)[0]
-        high = power.total(-10e-12, -2e-6, 0.0, 1.8)[0]
+        low = power.total(-10e-12, -1e-6, 0.0, 1.8, 25)[0]
+        high = power.total(-10e-12, -2e-6, 0.0, 1.8, 25)[0]
         self.assertGreater(high, 1.5 * low)
 
     def test_wrong_sign_fails(self):
         with self.assertRaises(power.PowerError):
-            power.total(10e-12, 1e-6, 0.0, 1.8)
+            power.total(10e-12, 1e-6, 0.0, 1.8, 25)
+
+    def test_window_outside_the_period_fails(self):
+        for active in (0, power.TICKS):
+            with self.assertRaises(power.PowerError):
+                power.total(-10e-12, -1e-6, 0.0, 1.8, active)
 
     def test_logic_report(self):
         self.assertAlmostEqual(power.logic_power("x\nlogic_power_uw = 1.992\n"), 1.992)
