@@ -95,6 +95,6 @@ logic-power: $(BUILD)/ctrl/power_tb.vvp
 	  --input 'RANGE_INIT[2]' --input 'RANGE_INIT[1]' --input 'RANGE_INIT[0]' \
 	  --part clock_gate=u_gate --part counter=u_core/u_count --rest sequencer
 
-# stock OpenROAD flow, then timing at the slow and fast corners with 5% derate
+# stock OpenROAD flow, then timing at the slow and both fast corners with 5% derate
 ctrl-flow:
 	python3 syn/vinlog_ctrl_flow.py --work $(abspath $(BUILD))/ctrl/flow

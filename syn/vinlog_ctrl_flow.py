@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Place and route vinlog_ctrl with the stock OpenROAD flow (sky130hd), then time
-the routed design at the slow and fast corners, one corner per session."""
+the routed design at the slow corner and at both fast ones, one corner per session.
+
+The specified range is -40 to 85 C and 1.62 to 1.98 V: setup is worst at the slow
+library, and hold at whichever fast library is faster for a path, so both the hot
+and the cold 1.95 V libraries are timed. The SDC's 5% derate applies at each."""
 
 import argparse
 import os
@@ -11,9 +15,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"-?[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?"
+# corner names follow CORNERS in syn/flow/config.mk
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+    "fast_hot": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+    "fast_cold": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 
 
