@@ -1,3 +1,4 @@
+import re
 import sys
 import unittest
 from pathlib import Path
@@ -40,9 +41,31 @@ class Slack(unittest.TestCase):
         self.assertEqual(flow.worst_over_corners(slow_worse), (1.0, 0.1))
         self.assertEqual(flow.worst_over_corners(fast_worse), (1.0, 0.1))
 
+    def test_worst_over_three_corners(self):
+        slacks = {"slow": (1.0, 0.3), "fast_hot": (2.0, 0.2), "fast_cold": (2.1, 0.05)}
+        self.assertEqual(flow.worst_over_corners(slacks), (1.0, 0.05))
+
     def test_no_corner_fails(self):
         with self.assertRaises(flow.FlowError):
             flow.worst_over_corners({})
+
+
+class Corners(unittest.TestCase):
+    def test_both_fast_libraries_and_the_slow_one(self):
+        self.assertEqual(sorted(flow.CORNERS.values()), [
+            "sky130_fd_sc_hd__ff_100C_1v95.lib",
+            "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+            "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+        ])
+
+    def test_flow_repairs_the_corners_it_is_timed_at(self):
+        config = (ROOT / "syn" / "flow" / "config.mk").read_text()
+        names = re.search(r"^export CORNERS = (.+)$", config, re.M).group(1).split()
+        self.assertEqual(names, list(flow.CORNERS))
+        for name, liberty in flow.CORNERS.items():
+            line = re.search(rf"^export {name.upper()}_LIB_FILES = (.+)$", config, re.M)
+            self.assertIsNotNone(line, name)
+            self.assertTrue(line.group(1).endswith("/" + liberty), name)
 
 
 if __name__ == "__main__":
