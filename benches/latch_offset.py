@@ -5,7 +5,7 @@ import re
 import sys
 
 LIMIT_MV = 137.5
-STEPS = 13
+STEPS = 10
 SPLIT_FLOOR_MV = 0.1
 TOLERANCE_MV = 1e-4
 ATTENUATION_RANGE = (10.0, 100.0)

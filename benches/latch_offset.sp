@@ -71,7 +71,7 @@ xload done 0 0 vdd vdd done_n sky130_fd_sc_hd__buf_1
 set num_threads=1
 save v(outl) v(outr)
 
-* thirteen halvings of +-137.5 mV of drop (+-5 mV of residue), 1.2 uV of residue
+* ten halvings of +-137.5 mV of drop (+-5 mV of residue), 9.8 uV of residue
 * at the end
 let low = -0.1375
 let high = 0.1375
@@ -80,7 +80,7 @@ let late_long = long_end - 100n
 let before = xfer_time - 20n
 let after = xfer_time + 1u
 let step = 1
-repeat 13
+repeat 10
   let middle = (low + high)/2
   alterparam drop = $&middle
   reset

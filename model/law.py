@@ -199,25 +199,31 @@ class Die:
         drop = self.currents[index] * resistance
         mean = float(self.law.count(drop))
         sigma = float(self.law.sigma(drop, self.noise))
-        cal_sigma5 = float(self.law.sigma(VCAL / UNITS, self.noise))
-        cal_sigma40 = float(self.law.sigma(VCAL, self.noise))
         worst = 0.0
         for kind in ('startup', 'running'):
             total = 0.0
             for phase in (np.arange(phases) + 0.5) / phases:
-                total += self._p_wrong_at(drop, index, mean, sigma, cal_sigma5, cal_sigma40, phase, kind)
+                first, weights = count_pmf(mean, sigma, phase)
+                total += self._p_wrong_at(drop, index, first, weights, self.calibration(phase, kind))
             worst = max(worst, total / phases)
         return worst
 
-    def _p_wrong_at(self, drop, index, mean, sigma, sigma5, sigma40, phase, kind):
-        sums = []
-        for count, spread in ((self.count5, sigma5), (self.count40, sigma40)):
-            first, weights = count_pmf(count, spread, phase)
-            start = startup_sum(first, weights)
-            sums.append(start if kind == 'startup' else running_sum(first, weights, start))
-        (low5, p5), (low40, p40) = sums
-        first, pcount = count_pmf(mean, sigma, phase)
+    def calibration(self, phase, kind):
+        """Distributions of the 5 and 40 mV sums, kept for every case of the sweep."""
+        cache = self.__dict__.setdefault('_sums', {})
+        key = (float(phase), kind, self.count5, self.count40, self.noise)
+        if key not in cache:
+            sums = []
+            for count, drop in ((self.count5, VCAL / UNITS), (self.count40, VCAL)):
+                first, weights = count_pmf(count, float(self.law.sigma(drop, self.noise)), phase)
+                start = startup_sum(first, weights)
+                sums.append(start if kind == 'startup' else running_sum(first, weights, start))
+            cache[key] = sums
+        return cache[key]
 
+    @staticmethod
+    def _p_wrong_at(drop, index, first, pcount, sums):
+        (low5, p5), (low40, p40) = sums
         wrong = 0.0
         for i in np.nonzero(p5 > 1e-15)[0]:
             for j in np.nonzero(p40 > 1e-15)[0]:

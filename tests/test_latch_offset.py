@@ -27,26 +27,26 @@ def run(name):
 
 
 class KnownAnswers(unittest.TestCase):
-    # thirteen halvings end within 0.034 mV of drop; the steps are whole microvolts
+    # ten halvings end within 0.27 mV of drop, 0.01 mV of residue; the steps are whole microvolts
     def test_positive_offset(self):
         result = figures('latch_offset_positive.log')
         self.assertAlmostEqual(result['attenuation'], 28.0, delta=0.01)
-        self.assertAlmostEqual(result['offset_mv'], 3.5 / 28.0, delta=0.0015)
+        self.assertAlmostEqual(result['offset_mv'], 3.5 / 28.0, delta=0.01)
 
     def test_negative_offset(self):
         result = figures('latch_offset_negative.log')
         self.assertAlmostEqual(result['attenuation'], 27.0, delta=0.01)
-        self.assertAlmostEqual(result['offset_mv'], -50.0 / 27.0, delta=0.0025)
+        self.assertAlmostEqual(result['offset_mv'], -50.0 / 27.0, delta=0.01)
 
     def test_last_step(self):
-        self.assertAlmostEqual(figures('latch_offset_positive.log')['last_step_uv'], 275 / 2 ** 13 / 28.0 * 1000, delta=0.01)
+        self.assertAlmostEqual(figures('latch_offset_positive.log')['last_step_uv'], 275 / 2 ** 10 / 28.0 * 1000, delta=0.01)
 
     def test_printed_figures(self):
         status, text = run('latch_offset_negative.log')
         self.assertEqual(status, 0)
         printed = dict(line.split(' = ') for line in text.strip().splitlines())
         self.assertEqual(set(printed), {'offset_mv', 'attenuation', 'last_step_uv'})
-        self.assertAlmostEqual(float(printed['offset_mv']), -50.0 / 27.0, delta=0.0025)
+        self.assertAlmostEqual(float(printed['offset_mv']), -50.0 / 27.0, delta=0.01)
 
 
 class BadInput(unittest.TestCase):
