@@ -42,16 +42,26 @@ g      Gain (Cs/Cf)     Drop for 0.4 to 1.2 V out
 
 The residue is r = V_drop / 27.5, so 0.2 and 1.1 V give 7.3 and 40 mV. The
 thresholds are fractions of the calibrated span between the 5 mV count c5 and
-the 40 mV count c40, measured from c5. The count falls as the residue grows.
+the 40 mV count c40, measured from c5, so a fraction f stands for a residue of
+5 mV times 8 to the power f. The count falls as the residue grows.
 
 ===========================  =======  ========  ========
 Decision                     Drop     Residue   Fraction
 ===========================  =======  ========  ========
-step current up, below       0.225 V  8.18 mV   0.237
+step current up, below       0.212 V  7.71 mV   0.208
 gain 2.0 to 1.43             0.410 V  14.9 mV   0.525
 gain 1.43 to 1.0             0.580 V  21.1 mV   0.692
-step current down, above     0.975 V  35.5 mV   0.942
+step current down, above     1.035 V  37.6 mV   0.971
 ===========================  =======  ========  ========
+
+A drop below 0.2 V must step the current up and a drop above 1.1 V must step
+it down. A sample whose drop lies between 0.225 and 0.975 V must keep its
+current, so that a sensor near a range boundary does not hunt between two
+currents. Either decision is right in the bands from 0.2 to 0.225 V and from
+0.975 to 1.1 V, and each step threshold lies at the geometric middle of its
+band. A sensor just stepped up then reads 4 x 0.212 = 0.848 V, below the
+step-down threshold by 0.20 e-fold, and a sensor just stepped down reads
+1.035 / 4 = 0.259 V, above the step-up threshold by the same margin.
 
 A counter that saturates, or a latch that resolves the wrong way, reads as
 below the window. A current source out of compliance reads as above it. The
@@ -75,6 +85,8 @@ vinlog_idac         xschem  256 cascoded PMOS units of 100 nA in cumulative
                             groups of 1, 3, 12, 48 and 192, two series
                             low-Vt PMOS switches a group with the middle
                             node clamped while idle
+vinlog_idac_unit    xschem  one unit: a mirror device 20 um long and its
+                            wide cascode on one gate line
 vinlog_latch_core   xschem  C_S of 8 units with bottom-plate switches,
                     Magic   attenuating capacitors, capacitively coupled
                             auto-zeroed inverters with a starved tail
@@ -87,6 +99,8 @@ vinlog_sccap        xschem  Cs of 10 units of 50 fF, Cf of 5, 2 and 3 units,
 vinlog_scamp        SPICE   vinlog_ota with vinlog_sccap
 vinlog_analog       SPICE   every analog block and the control-line cells
 vinlog              SPICE   vinlog_analog with the controller (d_cosim)
+vinlog_ctrl_x       SPICE   the controller's XSPICE wrapper: bridges, clock
+                            gate and the d_cosim instance
 vinlog_ctrl         SV      sequencer, clock gate, counter, calibration,
                             decision, current stepping, outputs
 ==================  ======  =================================================
@@ -107,9 +121,10 @@ offset it stores is the one it has while driving. It keeps the line for half a
 tick after the IDAC turns off, so the units' turn-off charge is absorbed by the
 buffer rather than by the reference, from which VCM is fed.
 
-VCM is the gate of a diode-connected NMOS at 100 nA, 0.53 to 0.65 V over the
-corners. The gated bias currents ILAT, IDET and IOTA are copies of a second
-PMOS reference, so their switching leaves the IDAC line undisturbed.
+VCM is the gate of a diode-connected NMOS at 100 nA, 0.54 to 0.66 V over the
+corners (operating point of the schematic at tt, slow and fast). The gated bias
+currents ILAT, IDET and IOTA are copies of a second PMOS reference, so their
+switching leaves the IDAC line undisturbed.
 
 Each IDAC group reaches SENSE_P through two low-Vt PMOS switches in series,
 gated by the group's enable complement, and an NMOS clamp holds the node between
@@ -126,9 +141,10 @@ from IBIAS through a unit copy, because VCM dips when the IDAC and the sampling
 switches turn on. Its mirror load is 4 um by 4 um, so that the load stays in
 saturation at the idle tail when hot and the offset stored at idle is close to
 the one at full current. The buffer is a single-stage amplifier whose dominant
-pole is the gate line itself, and its loop keeps about 90 degrees of phase margin at every corner with
-the IDAC on at c = 0 and c = 4. Its 100 nA idle tail stays on between samples
-because it holds the buffer's input node at its stored level.
+pole is the gate line itself, and its loop keeps about 90 degrees of phase
+margin at every corner with the IDAC on at c = 0 and c = 4. Its 100 nA idle
+tail stays on between samples because it holds the buffer's input node at its
+stored level.
 
 Latch and detector
 ~~~~~~~~~~~~~~~~~~
@@ -146,8 +162,7 @@ decisions by counts.
 
 The detector compares INR against INL differentially and trips when INR
 exceeds INL by about 100 mV, so only a resolution in the direction the residue
-drives raises DONE. A single-ended detector had given count errors of 1.6
-counts from the common-mode step of the residue.
+drives raises DONE, and the common-mode step of the residue does not trip it.
 
 Latch core layout
 ~~~~~~~~~~~~~~~~~
@@ -177,17 +192,16 @@ calibration removes from the counts.
 The balance bench (configuration vinlog_latch_core) measures the node
 capacitances at 100 kHz in the transfer state with the tail held off (tt).
 
-==========================  =======================  ==========  =========
-Figure                      Schematic, wire          Schematic   Extracted
-                            estimates, 30 um units
-==========================  =======================  ==========  =========
-OUTL total                  27.15 pF                 27.61 pF    28.98 pF
-OUTR total                  27.38 pF                 27.66 pF    29.00 pF
-TOP (C_S with its wiring)   1.021 pF                 1.001 pF    1.075 pF
-C_S                         0.9985 pF                0.9985 pF   1.054 pF
-Attenuation                 27.19                    27.65       27.50
-Balance of OUTL and OUTR    -0.86%                   -0.18%      -0.06%
-==========================  =======================  ==========  =========
+==========================  ==========  =========
+Figure                      Schematic   Extracted
+==========================  ==========  =========
+OUTL total                  27.61 pF    28.98 pF
+OUTR total                  27.66 pF    29.00 pF
+TOP (C_S with its wiring)   1.001 pF    1.075 pF
+C_S                         0.9985 pF   1.054 pF
+Attenuation                 27.65       27.50
+Balance of OUTL and OUTR    -0.18%      -0.06%
+==========================  ==========  =========
 
 At the slow and fast corners the extracted attenuation is 27.15 and 27.95, with
 balances of -0.01% and -0.12%.
@@ -200,12 +214,10 @@ recycling diode and the fold, with 1:5 recycling mirrors, so 10 to 16% of the
 tail stays in each fold. For the same supply current this gives more gm and
 slew than a plain folded cascode or an even split, and the output slews at 2.5
 to 4.7 uA after the ADC kick. With its bias the amplifier draws 2.5 to 3.3 uA
-while on. While the
-OTA is off its output is high impedance, and AMP_XV and AMP_XO both hold X and
-OUT on VCM. Turning the OTA on at A-1 therefore starts from a settled unity-gain
-state and moves the sampled sensor node by only about 1 mV; with OUT parked at
-VSS instead, X was pulled 0.5 V and the 10 MOhm sensor node was 0.5% high when
-Cs sampled.
+while on. While the OTA is off its output is high impedance, and AMP_XV and
+AMP_XO both hold X and OUT on VCM. Turning the OTA on at A-1 therefore starts
+from a settled unity-gain state and moves the sampled sensor node by only about
+1 mV.
 
 The amplifier's share of the recovered-resistance error is 0.25%. Its offset is
 auto-zeroed at OUT = VCM, so the finite loop gain (53 to 67 dB in amplify)
@@ -213,51 +225,286 @@ gives an error proportional to VCM - OUT, +0.08 to +0.14% at 0.4 V out and
 about -0.06% at 1.2 V out at gain 2.0. The T switch that opens X from OUT is
 sized so that its charge on X is the same at every corner.
 
-Block ports
-~~~~~~~~~~~
+Ports
+-----
 
-Port order in each list is the subcircuit's port order. Bias currents are
-sourced from VDD into a diode-connected NMOS inside the block that uses them,
-and are zero while their enable is low. Each control line is followed by its
-complement where a block uses both.
+Port order in each table is the order of the subcircuit or module. Bias
+currents are sourced from VDD into a diode-connected NMOS inside the block that
+uses them, and are zero while their enable is low. Each control line is
+followed by its complement where a block uses both. IDAC group k carries 1, 3,
+12, 48 or 192 units for k = 0 to 4, and is on while c <= 4 - k.
+
+vinlog
+~~~~~~
+
+==========================  ======  ====================================================
+Port                        Dir     Description
+==========================  ======  ====================================================
+VDD, VSS                    supply  1.62 to 1.98 V
+IBIAS                       inout   bias reference, 100 nA drawn out of the pin by the
+                                    bench
+VCAL                        in      calibration reference, 1.100 V from the bench
+SENSE_P                     inout   sensor high end, excitation current out; 0.2 to 1.1
+                                    V above SENSE_N in range
+SENSE_N                     in      sensor low end, Kelvin return
+VOUT                        out     scaled drop, 0.4 to 1.2 V while VALID is high; on
+                                    VCM while the OTA is off
+CLK_SEQ                     in      76.8 kHz sequencing clock, one tick a period, 64
+                                    ticks a sample
+CLK_CNT                     in      32 MHz counting clock, an XSPICE digital node; gated
+                                    inside to the latch window
+RST_N                       in      asynchronous reset, low active; calibration starts
+                                    on the third CLK_SEQ rising edge after release
+RANGE_INIT2 to RANGE_INIT0  in      current index c of the first sample, values above 4
+                                    taken as 4
+RANGE3 to RANGE0            out     sub-range code s = 3c + g of the held sample, 0 to
+                                    14
+VALID                       out     VOUT and RANGE may be read, from M+4 r to M+8 r
+STEP                        out     the last decision stepped the current, so its sample
+                                    has no output
+CAL_DONE                    out     start-up calibration done, thresholds set
+==========================  ======  ====================================================
+
+vinlog_analog
+~~~~~~~~~~~~~
+
+Each control line X_C from the controller drives a sky130_fd_sc_hd__buf_2 for
+X and a sky130_fd_sc_hd__inv_2 for X_N, except GBUF_PRE, which has no
+complement. The lines are given under Control lines.
+
+==============================  ===  ====================================================
+Port                            Dir  Description
+==============================  ===  ====================================================
+VDD to CAL_DONE                      as vinlog, without CLK_CNT
+CLK_SEQ_C, RST_N_C              out  CLK_SEQ and RST_N through sky130_fd_sc_hd__buf_1, to
+                                     the controller
+RANGE_INIT2_C to RANGE_INIT0_C  out  RANGE_INIT2 to RANGE_INIT0 through
+                                     sky130_fd_sc_hd__buf_1
+DONE_C                          out  DONE of vinlog_resolve through
+                                     sky130_fd_sc_hd__buf_1, to the controller
+IDAC_EN4_C to IDAC_EN0_C        in   IDAC group enables from the controller
+GBUF_PRE_C, GBUF_EN_C           in   gate-line buffer lines
+LAT_EN_C to LAT_SN7_C           in   latch core lines, in the order LAT_EN, LAT_AZ,
+                                     LAT_ST, LAT_SP, LAT_SC0, LAT_SC7, LAT_SN0, LAT_SN7
+DET_EN_C, OTA_EN_C              in   detector and OTA enables
+AMP_XV_C to AMP_CF0_C           in   amplifier lines, in the order AMP_XV, AMP_XO,
+                                     AMP_SP, AMP_SN, AMP_CF2, AMP_CF1, AMP_CF0
+RANGE3_C to CAL_DONE_C          in   controller outputs RANGE3 to RANGE0, VALID, STEP and
+                                     CAL_DONE, to their pins through
+                                     sky130_fd_sc_hd__buf_4
+==============================  ===  ====================================================
+
+vinlog_ctrl_x
+~~~~~~~~~~~~~
+
+The controller's XSPICE wrapper runs vinlog_ctrl_core in d_cosim, with
+XSPICE primitives in place of the clock-gate cell. The deck that includes it
+defines the d_cosim model vinlog_ctrl_cosim and must keep the transient's
+largest step at 1 us or less.
+
+==========================  ======  ====================================================
+Port                        Dir     Description
+==========================  ======  ====================================================
+VDD                         supply  not connected inside; the bridges take their levels
+                                    from the parameter vdd
+VSS                         supply  reference of the input bridges
+CLK_SEQ, RST_N              in      analog nodes, read by adc_bridge with its threshold
+                                    at vdd/2, as are the other inputs
+RANGE_INIT2 to RANGE_INIT0  in      current index of the first sample
+DONE                        in      detector output
+IDAC_EN4 to AMP_CF0         out     control lines, in the port order of vinlog_analog;
+                                    analog nodes driven by dac_bridge from 0 to vdd with
+                                    1 ns edges, vdd/2 while unknown, as are the other
+                                    outputs
+RANGE3 to CAL_DONE          out     RANGE3 to RANGE0, VALID, STEP and CAL_DONE; every
+                                    output follows its clock edge by the delay of the
+                                    deck's d_cosim model (100 ns in the benches)
+CLK_CNT                     in      digital node; gated by XSPICE primitives that copy
+                                    sky130_fd_sc_hd__dlclkp_1 before it reaches the
+                                    controller
+==========================  ======  ====================================================
+
+vinlog_scamp
+~~~~~~~~~~~~
+
+=====================  ======  ====================================================
+Port                   Dir     Description
+=====================  ======  ====================================================
+VDD, VSS               supply
+IOTA                   in      100 nA OTA bias, zero while OTA_EN is low
+VCM                    in      OTA non-inverting input and rest level of X and OUT,
+                               0.54 to 0.66 V
+SENSE_P, SENSE_N       in      sensor ends, sampled onto Cs
+OUT                    out     amplifier output (VOUT), 0.4 to 1.2 V in the hold
+OTA_EN, OTA_EN_N       in      OTA on
+AMP_XV to AMP_CF_N[0]  in      as vinlog_sccap
+=====================  ======  ====================================================
 
 vinlog_bias
+~~~~~~~~~~~
 
-===================  =====  ===================================================
-Port                 Dir    Description
-===================  =====  ===================================================
-VDD, VSS             sup
-IBIAS                io     100 nA drawn out of the pin by the bench
-VB                   out    unit gate line, about VDD - 0.75 V
-VCM                  out    0.6 V for the OTA and the summing node
-GBUF_PRE             in     gate-line buffer at full current
-GBUF_EN, GBUF_EN_N   in     gate-line buffer drives VB
-LAT_EN, LAT_EN_N     in     latch bias on
-DET_EN, DET_EN_N     in     detector bias on
-OTA_EN, OTA_EN_N     in     OTA bias on
-ILAT                 out    100 nA into the latch core
-IDET                 out    100 nA into the resolve detector
-IOTA                 out    100 nA into the OTA
-===================  =====  ===================================================
+==================  ======  ===================================================
+Port                Dir     Description
+==================  ======  ===================================================
+VDD, VSS            supply
+IBIAS               inout   gate and drain of the reference unit; the bench
+                            draws 100 nA out of the pin
+VB                  out     unit gate line of the IDAC, VDD - 0.75 V at tt and
+                            VDD - 0.60 to VDD - 0.92 V over the corners; on
+                            IBIAS through a switch while GBUF_EN is low, driven
+                            by the buffer while it is high
+VCM                 out     diode-connected NMOS at 100 nA with 2 pF, 0.54 to
+                            0.66 V over the corners
+GBUF_PRE            in      gate-line buffer at full current
+GBUF_EN, GBUF_EN_N  in      gate-line buffer drives VB
+LAT_EN, LAT_EN_N    in      ILAT on
+DET_EN, DET_EN_N    in      IDET on
+OTA_EN, OTA_EN_N    in      IOTA on
+ILAT                out     100 nA into the latch core's diode, pulled to VSS
+                            while LAT_EN is low
+IDET                out     100 nA into the detector's diode, pulled to VSS
+                            while DET_EN is low
+IOTA                out     100 nA into the OTA's diode, pulled to VSS while
+                            OTA_EN is low
+==================  ======  ===================================================
 
-vinlog_idac: VDD, VSS, VB, EN0 to EN4, EN0_N to EN4_N, OUT. Group k carries
-1, 3, 12, 48 and 192 units for k = 0 to 4, and is on while c <= 4 - k.
+vinlog_idac_unit
+~~~~~~~~~~~~~~~~
 
-vinlog_latch_core: VDD, VSS, ILAT, SENSE_P, SENSE_N, VCAL, LAT_EN, LAT_EN_N,
-LAT_AZ, LAT_AZ_N, LAT_ST, LAT_ST_N, LAT_SP, LAT_SP_N, LAT_SC0, LAT_SC0_N,
-LAT_SC7, LAT_SC7_N, LAT_SN0, LAT_SN0_N, LAT_SN7, LAT_SN7_N, OUTL, OUTR. The
-residue pulls OUTL down.
+====  ======  ================================================
+Port  Dir     Description
+====  ======  ================================================
+VB    in      gate line, shared by the mirror device and its
+              cascode
+VDD   supply
+D     out     cascode drain, 100 nA at the gate voltage of the
+              reference
+====  ======  ================================================
 
-vinlog_resolve: VDD, VSS, IDET, DET_EN, DET_EN_N, INL, INR, DONE.
+vinlog_idac
+~~~~~~~~~~~
 
-vinlog_ota: VDD, VSS, IOTA, OTA_EN, OTA_EN_N, INP, INN, OUT.
+==============  ======  ====================================================
+Port            Dir     Description
+==============  ======  ====================================================
+VDD, VSS        supply
+VB              in      unit gate line from vinlog_bias
+EN0 to EN4      in      unused inside, because the switches need only the
+                        complements
+EN0_N to EN4_N  in      group k on while ENk_N is low, its middle node
+                        clamped to VSS while high; groups of 1, 3, 12, 48
+                        and 192 units for k = 0 to 4
+OUT             out     excitation current onto SENSE_P, 0.1 to 25.6 uA; 0.2
+                        to 1.1 V in operation
+==============  ======  ====================================================
 
-vinlog_sccap: VDD, VSS, SENSE_P, SENSE_N, VCM, X, OUT, AMP_XV, AMP_XV_N,
-AMP_XO, AMP_XO_N, AMP_SP, AMP_SP_N, AMP_SN, AMP_SN_N, AMP_CF[2], AMP_CF[1],
-AMP_CF[0], AMP_CF_N[2], AMP_CF_N[1], AMP_CF_N[0].
+vinlog_latch_core
+~~~~~~~~~~~~~~~~~
 
-vinlog_scamp: VDD, VSS, IOTA, VCM, SENSE_P, SENSE_N, OUT, OTA_EN, OTA_EN_N,
-then the vinlog_sccap lines from AMP_XV.
+==================  ======  ====================================================
+Port                Dir     Description
+==================  ======  ====================================================
+VDD, VSS            supply
+ILAT                in      100 nA into the bias diode; the tail is 16 copies
+SENSE_P             in      C_S bottom plates while LAT_SP is high
+SENSE_N             in      C_S bottom plates during the transfer (LAT_SN0,
+                            LAT_SN7)
+VCAL                in      C_S bottom plates while calibration tracks (LAT_SC0,
+                            LAT_SC7), 1.100 V
+LAT_EN, LAT_EN_N    in      latch on; low holds the gates at VDD and OUTL and
+                            OUTR at VSS
+LAT_AZ, LAT_AZ_N    in      auto-zero switches closed
+LAT_ST, LAT_ST_N    in      C_S top plates joined to OUTL
+LAT_SP, LAT_SP_N    in      every C_S bottom plate on SENSE_P
+LAT_SC0, LAT_SC0_N  in      unit 0 bottom plate on VCAL
+LAT_SC7, LAT_SC7_N  in      units 1 to 7 bottom plates on VCAL
+LAT_SN0, LAT_SN0_N  in      unit 0 bottom plate on SENSE_N
+LAT_SN7, LAT_SN7_N  in      units 1 to 7 bottom plates on SENSE_N
+OUTL, OUTR          out     latch nodes of about 27.5 pF each; the residue pulls
+                            OUTL down, and the latch resolves with OUTR high
+==================  ======  ====================================================
+
+vinlog_resolve
+~~~~~~~~~~~~~~
+
+================  ======  ==================================================
+Port              Dir     Description
+================  ======  ==================================================
+VDD, VSS          supply
+IDET              in      100 nA into the bias diode
+DET_EN, DET_EN_N  in      detector on; low holds the internal nodes in their
+                          idle state and DONE low
+INL, INR          in      latch nodes OUTL and OUTR
+DONE              out     high once INR exceeds INL by about 100 mV while
+                          DET_EN is high, through sky130_fd_sc_hd__buf_2
+================  ======  ==================================================
+
+vinlog_ota
+~~~~~~~~~~
+
+================  ======  ==================================================
+Port              Dir     Description
+================  ======  ==================================================
+VDD, VSS          supply
+IOTA              in      100 nA into the bias diode
+OTA_EN, OTA_EN_N  in      OTA on; low turns every bias line off
+INP               in      non-inverting input, VCM in vinlog_scamp
+INN               in      inverting input, the summing node X
+OUT               out     high impedance while OTA_EN is low; gain holds for
+                          0.15 to 1.5 V at 1.62 V
+================  ======  ==================================================
+
+vinlog_sccap
+~~~~~~~~~~~~
+
+==========================  ======  ====================================================
+Port                        Dir     Description
+==========================  ======  ====================================================
+VDD, VSS                    supply
+SENSE_P, SENSE_N            in      Cs input plate while AMP_SP or AMP_SN is high
+VCM                         in      level for X while AMP_XV is high, and for the middle
+                                    of the T switch while it is open
+X                           inout   summing node, Cs and Cf top plates, the OTA's
+                                    inverting input
+OUT                         inout   OTA output; Cf output plates while their AMP_CF bit
+                                    is high
+AMP_XV, AMP_XV_N            in      X on VCM
+AMP_XO, AMP_XO_N            in      X on OUT through the T switch
+AMP_SP, AMP_SP_N            in      Cs input plate on SENSE_P
+AMP_SN, AMP_SN_N            in      Cs input plate on SENSE_N
+AMP_CF[2:0], AMP_CF_N[2:0]  in      Cf group k (5, 2 and 3 units for k = 0, 1, 2) on OUT
+                                    while high, on VSS while low
+==========================  ======  ====================================================
+
+vinlog_ctrl
+~~~~~~~~~~~
+
+vinlog_ctrl holds the clock-gate cell and vinlog_ctrl_core. The core has the
+same ports, with the gated clock GCLK in place of CLK_CNT and one more output,
+CNT_GATE, the enable of the clock gate.
+
+===========================  ===  ====================================================
+Port                         Dir  Description
+===========================  ===  ====================================================
+CLK_SEQ                      in   sequencing clock; every output changes on its edges
+                                  except LAT_ST, LAT_SN0 and LAT_SN7, which rise on a
+                                  gated CLK_CNT edge for the transfer
+CLK_CNT                      in   counting clock, reaches only the clock gate
+                                  (sky130_fd_sc_hd__dlclkp_1)
+RST_N                        in   asynchronous reset, low active, released through two
+                                  CLK_SEQ flip-flops
+RANGE_INIT[2:0]              in   current index of the first sample, read at the edge
+                                  that starts it
+DONE                         in   detector output, asynchronous, sampled in the gated
+                                  domain through two stages
+IDAC_EN[4:0] to AMP_CF[2:0]  out  control lines, given in the next table
+RANGE[3:0]                   out  sub-range code, updated as VALID rises
+VALID                        out  VOUT and RANGE may be read
+STEP                         out  high from a decision that steps the current to the
+                                  next decision
+CAL_DONE                     out  high from the end of start-up calibration until
+                                  reset
+===========================  ===  ====================================================
 
 Control lines
 ~~~~~~~~~~~~~
@@ -338,13 +585,12 @@ c   L     A     M
 ==  ====  ====  ===
 
 L is at least 2, so every conversion has three ticks of auto-zero before its
-transfer. A latch that has just resolved must slew its 27.5 pF nodes back to
-the trip point with a starved tail, and with one tick of tracking (L = 1) a
-conversion that followed another read about four counts away from one that
-followed an idle latch. Below c = 4 the latch and Cs sample on the same edge
-(L = A), so the OTA's turn-on at A-1 kicks the sensor node a whole tick before
-either samples and never falls in the latch's regeneration tick. GBUF_EN and
-GBUF_PRE fall at max(A+1, L+2) r, after the latch has regenerated.
+transfer, in which a latch that has just resolved slews its 27.5 pF nodes back
+to the trip point with its starved tail. Below c = 4 the latch and Cs sample on
+the same edge (L = A), so the OTA's turn-on at A-1 kicks the sensor node a
+whole tick before either samples and never falls in the latch's regeneration
+tick. GBUF_EN and GBUF_PRE fall at max(A+1, L+2) r, after the latch has
+regenerated.
 
 When the current steps, the amplify and hold ticks are skipped, VALID stays
 low and STEP is high until the next decision. An OTA already on for Cs sampling
@@ -364,8 +610,8 @@ sample period starts at once (0.54 sample periods after reset release).
 RANGE_INIT is held from the edge that starts the first sample. Each later
 period adds one conversion of each residue to running averages
 (acc + count - acc/4, rounded), so the thresholds follow the latch's time
-constant. Thresholds are held in 9.2 fixed point with the fractions 243, 538,
-709 and 965 out of 1024; a count above a threshold reads as the smaller
+constant. Thresholds are held in 9.2 fixed point with the fractions 213, 538,
+709 and 994 out of 1024; a count above a threshold reads as the smaller
 residue.
 
 Only the clock-gate cell (sky130_fd_sc_hd__dlclkp_1) sits on the free-running

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry names the failure, its cause and the fix. Figures come from
-schematic simulations with signoff sim, at the corner given.
+signoff sim runs on the schematic, or on the extracted latch core where an
+entry says so, at the corner given.
 
 Unit gate line pulled down at IDAC turn-on
 ------------------------------------------
@@ -93,6 +94,11 @@ is now 100 ns, so an output inside an accepted step is handed over with the
 rest of its delay and the step is not cut back. The outputs follow their clock
 edge by 100 ns, a constant that calibration removes from the counts.
 
+Icarus had also consumed gated-clock edges inside analog steps that the solver
+then retried, which voided runs on the same message. A toggle on the gated
+clock, bridged to an analog node, makes every rising gated edge an analog time
+point.
+
 Hold devices leaked onto the floating gates
 -------------------------------------------
 
@@ -177,6 +183,13 @@ Latch and detector
 - Unequal detector input devices kicked OUTL 1.5 mV more than OUTR when
   DET_EN switched the detector on. The input devices are equal and the skew
   sits in the mirror.
+- Before the layout, the schematic carried attenuating units of 30 um and
+  wire estimates, and the balance bench read OUTL 27.15 pF, OUTR 27.38 pF, TOP
+  1.021 pF and C_S 0.9985 pF, an attenuation of 27.19 and a balance of -0.86%
+  (tt), which the extracted layout does not reproduce. The drawn units and
+  the trim pair are set to the extraction, as the next entry describes,
+  and the schematic carries the drawn sizes (attenuation 27.65, balance
+  -0.18%).
 - With attenuating units of 28.9 um and a 24 um trim pair, the extracted
   attenuation was 26.72 at tt (OUTL 28.37 pF, C_S 1.062 pF). Magic counts the
   metal overlap inside each MIM plate as wiring (about 150 fF a stacked site),
@@ -252,10 +265,6 @@ Amplifier
 Controller
 ----------
 
-- Icarus had consumed gated-clock edges inside analog steps that the solver
-  then retried, which voided runs on "time reversal". A toggle on the gated
-  clock, bridged to an analog node, makes every rising gated edge an analog
-  time point.
 - OpenSTA gives top-level ports no driver, so the CLK_CNT pin charge (0.43 uW)
   was missing from the logic power. The power script adds C V^2 f for each
   input net.
