@@ -51,8 +51,7 @@ def rst(found, run):
              'on the netlists that the configuration simulates (the latch core extracted, the other',
              'blocks as schematics, which the verdicts call the schematic), with four mismatch samples where the',
              'bench\'s rows take samples. The crossings are defined in signoff/crossings/vinlog_crossings.toml.',
-             'A crossing is judged against the rows of the configuration, and a row that is not met',
-             'here is listed in signoff/pending or kept as a row of the configuration.', '',
+             'A crossing is judged against the rows of the configuration.', '',
              rule, '  '.join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
     lines += ['  '.join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in body]
     return '\n'.join(lines + [rule, ''])

@@ -5,8 +5,7 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan, and again later by a second reading of the plan.
 Each finding gives a failing case. The table records the finding, its severity,
 the fix that the design carries and the test or run that must show the fix.
-Rows marked pending in the last column are not built yet and stand in
-signoff/pending.
+Rows marked pending in the last column are not built yet.
 
 ======  ========  ==============================  ===========================  ==================================
 Ref     Severity  Failing case                    Fix                          Test or run

@@ -95,15 +95,13 @@ with no DRC error (Magic and the kit's KLayout deck) and an LVS match. The CI
 run took 28 min 57 s on 8 cores, over the 25 minutes aimed at; doc/cpu_time.rst
 gives each bench's CPU time.
 
-The rows still open, with their reasons, are listed in signoff/pending, which
-CI prints after every run.
-
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, which
 judges every row of the specification over the corners. Its last line is the
-verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item stands in signoff/pending. Besides it: ngspice 45 with XSPICE
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item stands in signoff/pending, which lists each row still open with its
+reason and which CI prints after every run. Besides it: ngspice 45 with XSPICE
 d_cosim, xschem, Magic (the latch core's layout, and with netgen and KLayout
 its DRC, LVS and extraction through signoff), Icarus Verilog, Yosys, OpenSTA and
 OpenROAD with its flow scripts, the sky130A kit under PDK_ROOT (sky130_fd_pr and
