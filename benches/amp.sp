@@ -1,10 +1,11 @@
 vinlog amplifier with its bias, one sample at each gain and output level, with the ADC kick
 .include $ROOT/spice/vinlog_scamp.spice
 .include $ROOT/benches/bench_lines.spice
+.include $ROOT/benches/schedule.spice
 
 * schedule of a sample at c = 2 (L = 2, A = 2, M = 5), tick 0 starts at t0; while
 * the OTA is off, AMP_XV and AMP_XO hold X and OUT on VCM
-.param tick=13.0208u t0=2u edge=1n
+.param t0=2u edge=1n
 .param a=2 m=5 gsel=0 level=0
 .param ta={t0+a*tick} tm={t0+m*tick} tv={tm+4*tick} te={tm+8*tick}
 .param ton={t0+(a-1)*tick} tsp={ta+tick/2} toff={te+tick/2}

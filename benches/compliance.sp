@@ -1,10 +1,11 @@
 vinlog compliance: excitation current against the sensor node from 0.2 to 1.1 V, c = 0 and c = 1
 .include $ROOT/benches/bench_lines.spice
+.include $ROOT/benches/schedule.spice
 
 * the buffer runs at full current from a tick before the IDAC turns on, as in
 * the schedule, and the meter holds 0.2 V for 10 us after turn-on before its
 * 50 mV steps
-.param tick=13.0208u tpre=1u edge=100n
+.param tpre=1u edge=100n
 .param ton={tpre+tick} t1={ton+10u} tstep=2.5u
 .param group4=1
 .csparam t1={t1}

@@ -1,5 +1,6 @@
 vinlog idac: excitation currents against the bench bias, one tick after turn-on
 .include $ROOT/benches/bench_lines.spice
+.include $ROOT/benches/schedule.spice
 
 vdd vdd 0 {vdd}
 ibias ibp 0 100n
@@ -16,7 +17,7 @@ vsp sp 0 0.6
 
 * c = 4, 3, 2, 1, 0 in turn, 25 us idle before each; group k is on while c <= 4 - k,
 * the buffer runs at full current from a tick before
-.param t0=30u tp=50u ton=25u tick=13.0208u
+.param t0=30u tp=50u ton=25u
 vg g 0 pulse(0 {vdd} {t0} 2n 2n {ton} {tp})
 vpre pr 0 pulse(0 {vdd} {t0-tick} 2n 2n {ton+tick} {tp})
 ve4 e4 0 pulse(0 {vdd} {t0} 2n 2n {ton+4*tp} {5*tp})

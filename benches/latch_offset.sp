@@ -1,6 +1,7 @@
 vinlog latch core offset after auto-zero, bisection of the input drop
+.include $ROOT/benches/schedule.spice
 
-.param tick=13.0208333u edge=2n transfer=50n start=1u
+.param edge=2n transfer=50n start=1u
 .param common=0.2 drop=0 tail=1
 .option reltol=1e-5
 

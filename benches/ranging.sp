@@ -3,6 +3,7 @@ vinlog ranging: reset, calibration and one sample of a sensor from its own curre
 .include $ROOT/spice/vinlog_analog.spice
 .include $ROOT/spice/vinlog_ctrl_xspice.spice
 .include $ROOT/spice/vinlog.spice
+.include $ROOT/benches/schedule.spice
 * outputs follow their clock edge by 100 ns, so that d_cosim can hand them over
 * without cutting back an analog step that Icarus has already passed (with 1 and
 * 10 ns a cut-back step failed and Icarus stopped on a time reversal)
@@ -13,7 +14,7 @@ vinlog ranging: reset, calibration and one sample of a sensor from its own curre
 * the geometric middle where two windows overlap
 .param c={rsensor < 36.6k ? 0 : (rsensor < 146k ? 1 : (rsensor < 586k ? 2 : (rsensor < 2.34meg ? 3 : 4)))}
 .param m={c == 3 ? 9 : (c == 4 ? 24 : 5)}
-.param tick=13.0208333u trst=5u
+.param trst=5u
 .param tstop={trst + 36*tick + (m + 9)*tick}
 .csparam c={c}
 .csparam rsensor={rsensor}

@@ -1,8 +1,9 @@
 vinlog settle: sensor node at 10 MOhm with 2 pF, IDAC turn-on at 10 kOhm
 .include $ROOT/spice/vinlog_scamp.spice
 .include $ROOT/spice/vinlog_analog.spice
+.include $ROOT/benches/schedule.spice
 
-.param tick=13.0208u t0=40u
+.param t0=40u
 .param rsens=10meg
 .param g1=0 g2=0 g3=0 g4=0 ton=600u
 .csparam tick={tick}

@@ -3,6 +3,7 @@ vinlog tracking: reset at 1.6 uA, calibration and samples until the output is va
 .include $ROOT/spice/vinlog_analog.spice
 .include $ROOT/spice/vinlog_ctrl_xspice.spice
 .include $ROOT/spice/vinlog.spice
+.include $ROOT/benches/schedule.spice
 * outputs follow their clock edge by 100 ns, so that d_cosim can hand them over
 * without cutting back an analog step that Icarus has already passed (with 1 and
 * 10 ns a cut-back step failed and Icarus stopped on a time reversal)
@@ -10,7 +11,7 @@ vinlog tracking: reset at 1.6 uA, calibration and samples until the output is va
 
 .param rsensor=10k
 .param c=2
-.param tick=13.0208333u trst=5u
+.param trst=5u
 * the third sample's VALID ends by tick 32 of its period (c = 4)
 .param tstop={trst + 36*tick + 2*64*tick + 34*tick}
 .csparam tstop={tstop}

@@ -1,13 +1,14 @@
 vinlog_ctrl co-simulation with a stand-in for the resolve detector
 
 .include $ROOT/spice/vinlog_ctrl_xspice.spice
+.include $ROOT/benches/schedule.spice
 .model vinlog_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/vinlog_ctrl_cosim.vvp"]
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * CLK_SEQ and RST_N through 1 kOhm, 1 ns edges
-vclk_seq clk_seq_source 0 pulse(0 {vdd} 6.5104u 1n 1n 6.5094u 13.0208u)
+vclk_seq clk_seq_source 0 pulse(0 {vdd} {tick/2} 1n 1n {tick/2-1n} {tick})
 rclk_seq clk_seq_source CLK_SEQ 1k
 cclk_seq CLK_SEQ 0 5f
 vrst rst_source 0 pwl(0 0 20u 0 20.001u {vdd})
