@@ -21,7 +21,7 @@ C {ipin.sym} -900 -210 0 0 {name=p14 lab=OTA_EN_N}
 C {opin.sym} -900 -180 0 0 {name=p15 lab=ILAT}
 C {opin.sym} -900 -150 0 0 {name=p16 lab=IDET}
 C {opin.sym} -900 -120 0 0 {name=p17 lab=IOTA}
-T {reference, 100 nA out of IBIAS} -200 -700 0 0 0.3 0.3 {}
+T {IBIAS reference, 100 nA} -200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -600 0 0 {name=MR1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -570 0 1 {name=l18 lab=r1}
 C {lab_pin.sym} -220 -600 0 0 {name=l19 lab=IBIAS}
@@ -34,7 +34,7 @@ C {lab_pin.sym} -220 -480 0 0 {name=l23 lab=IBIAS}
 C {lab_pin.sym} -180 -510 0 1 {name=l24 lab=r1}
 C {lab_pin.sym} -180 -480 0 1 {name=l25 lab=VDD}
 T {as the unit cascode, so the reference sits at the units Vsd} -140 -490 0 0 0.2 0.2 {}
-T {VCM and NMOS reference, 100 nA} 500 -700 0 0 0.3 0.3 {}
+T {VCM diode, 100 nA} 500 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=MV1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -570 0 1 {name=l26 lab=v1}
 C {lab_pin.sym} 480 -600 0 0 {name=l27 lab=IBIAS}
@@ -51,12 +51,12 @@ C {lab_pin.sym} 520 -390 0 1 {name=l34 lab=VCM}
 C {lab_pin.sym} 480 -360 0 0 {name=l35 lab=VCM}
 C {lab_pin.sym} 520 -330 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 520 -360 0 1 {name=l37 lab=VSS}
-T {Vgs about 0.6 V at 100 nA, 0.53 to 0.65 V over corners} 560 -370 0 0 0.2 0.2 {}
+T {Vgs about 0.6 V at 100 nA, 0.54 to 0.66 V over corners} 560 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -220 0 0 {name=CVCM model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -250 0 0 {name=l38 lab=VCM}
 C {lab_pin.sym} 500 -190 0 0 {name=l39 lab=VSS}
 T {2 pF holds VCM against switch charge} 540 -230 0 0 0.2 0.2 {}
-T {PMOS reference for gated bias copies} 900 -700 0 0 0.3 0.3 {}
+T {gated copy reference} 900 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -600 0 0 {name=MP1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -570 0 1 {name=l40 lab=p1}
 C {lab_pin.sym} 880 -600 0 0 {name=l41 lab=PB}
@@ -200,7 +200,7 @@ C {lab_pin.sym} -20 620 0 0 {name=l147 lab=GBUF_PRE}
 C {lab_pin.sym} 20 650 0 1 {name=l148 lab=bb}
 C {lab_pin.sym} 20 620 0 1 {name=l149 lab=VSS}
 T {boost from a tick before the IDAC, so the offset is stored at the drive current} 60 610 0 0 0.2 0.2 {}
-T {idle: line on the reference, buffer offset stored on CAZ} 400 150 0 0 0.3 0.3 {}
+T {idle switches, offset on CAZ} 400 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MS1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l150 lab=IBIAS}
 C {lab_pin.sym} 380 250 0 0 {name=l151 lab=GBUF_EN_N}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 570 400 0 1 {name=l162 lab=azn}
 C {lab_pin.sym} 530 370 0 0 {name=l163 lab=GBUF_EN}
 C {lab_pin.sym} 570 340 0 1 {name=l164 lab=bout}
 C {lab_pin.sym} 570 370 0 1 {name=l165 lab=VDD}
-T {excitation: buffer drives the line} 800 150 0 0 0.3 0.3 {}
+T {excitation switches} 800 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MS3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l166 lab=bout}
 C {lab_pin.sym} 780 250 0 0 {name=l167 lab=GBUF_EN}
@@ -272,3 +272,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -700 650 0 0 {name=CTAIL model=cap_mim_m3_1 W=
 C {lab_pin.sym} -700 620 0 0 {name=l194 lab=tail}
 C {lab_pin.sym} -700 680 0 0 {name=l195 lab=VSS}
 T {1 pF against the boost switch charge} -660 640 0 0 0.2 0.2 {}
+T {wider: low resistance from the buffer to VB} 800 190 0 0 0.2 0.2 {}

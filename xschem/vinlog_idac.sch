@@ -134,3 +134,4 @@ C {lab_pin.sym} 600 470 0 0 {name=l114 lab=g4}
 C {lab_pin.sym} 600 530 0 0 {name=l115 lab=VDD}
 T {wire estimate, group 4 drains} 640 490 0 0 0.2 0.2 {}
 T {switch widths scale with the group current} 1400 380 0 0 0.2 0.2 {}
+T {group switches and clamps} -320 180 0 0 0.3 0.3 {}

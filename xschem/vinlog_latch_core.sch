@@ -40,7 +40,7 @@ C {lab_pin.sym} 420 -1030 0 0 {name=l29 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 -1000 0 0 {name=l30 sig_type=std_logic lab=ILAT}
 C {lab_pin.sym} 420 -970 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -1000 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {16 x ILAT: tau near 1.4 us, and the tail carries the swing of a 40 mV residue} 440 -980 0 0 0.2 0.2 {}
+T {16 x ILAT: tau near 1.3 us, and the tail carries the swing of a 40 mV residue} 440 -980 0 0 0.2 0.2 {}
 T {cross-coupled inverters} 0 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -700 0 0 {name=MPL L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 0 {name=l33 sig_type=std_logic lab=OUTL}
@@ -74,7 +74,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -500 0 0 {name=CCR model=cap_mim_m3_1 W=25
 C {lab_pin.sym} 800 -530 0 0 {name=l51 sig_type=std_logic lab=GATER}
 C {lab_pin.sym} 800 -470 0 0 {name=l52 sig_type=std_logic lab=OUTL}
 T {matches CCL} 840 -470 0 0 0.2 0.2 {}
-T {auto-zero: each inverter at its own trip point} 0 -350 0 0 0.2 0.2 {}
+T {auto-zero switches} 0 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MAZNL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l53 sig_type=std_logic lab=GATEL}
 C {lab_pin.sym} -20 -250 0 0 {name=l54 sig_type=std_logic lab=LAT_AZ}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1180 -250 0 0 {name=l66 sig_type=std_logic lab=LAT_AZ_N}
 C {lab_pin.sym} 1220 -280 0 0 {name=l67 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 1220 -250 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {matches MAZPL} 1240 -230 0 0 0.2 0.2 {}
-T {idle state} 0 -100 0 0 0.2 0.2 {}
+T {idle clamps} 0 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MHOLDL L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l69 sig_type=std_logic lab=GATEL}
 C {lab_pin.sym} -20 0 0 0 {name=l70 sig_type=std_logic lab=LAT_EN}
@@ -132,7 +132,7 @@ T {with CATTL2 stacked over it, CTRIM and C_S: 27.5 x C_S extracted} 1340 -970 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1000 0 0 {name=CTRIM model=cap_mim_m3_1 W=24.34 L=24.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -1030 0 0 {name=l87 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 1700 -970 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {with CTRIM2, trims extracted OUTL to 29.2 pF} 1740 -970 0 0 0.2 0.2 {}
+T {with CTRIM2, sets extracted OUTL to 27.5 x C_S} 1740 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CATTR model=cap_mim_m3_1 W=29.22 L=29.22 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2100 -1030 0 0 {name=l89 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 2100 -970 0 0 {name=l90 sig_type=std_logic lab=VSS}
@@ -182,7 +182,8 @@ C {lab_pin.sym} 1680 -450 0 0 {name=l112 sig_type=std_logic lab=LAT_ST_N}
 C {lab_pin.sym} 1720 -480 0 0 {name=l113 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 1720 -450 0 0 {name=l114 sig_type=std_logic lab=VDD}
 T {passes OUTL near 1.6 V at the fast corner} 1740 -430 0 0 0.2 0.2 {}
-T {bottom-plate switches, lvt so that 0.2 to 1.1 V passes at 1.62 V} 1300 -300 0 0 0.2 0.2 {}
+T {bottom-plate switches} 1300 -300 0 0 0.2 0.2 {}
+T {lvt, so that 0.2 to 1.1 V passes at 1.62 V} 1700 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -200 0 0 {name=MNSP0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 0 {name=l115 sig_type=std_logic lab=BOT0}
 C {lab_pin.sym} 1280 -200 0 0 {name=l116 sig_type=std_logic lab=LAT_SP}

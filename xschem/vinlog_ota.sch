@@ -12,7 +12,8 @@ C {ipin.sym} -1200 -780 0 0 {name=p5 lab=OTA_EN_N}
 C {ipin.sym} -1200 -750 0 0 {name=p6 lab=INP}
 C {ipin.sym} -1200 -720 0 0 {name=p7 lab=INN}
 C {opin.sym} -1200 -690 0 0 {name=p8 lab=OUT}
-T {bias from IOTA, branches of 35 to 50 nA} -800 -1000 0 0 0.3 0.3 {}
+T {bias from IOTA} -800 -1000 0 0 0.3 0.3 {}
+T {branches of 35 to 50 nA} -800 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -700 0 0 {name=MB1 L=2 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -730 0 1 {name=l1 lab=IOTA}
 C {lab_pin.sym} -820 -700 0 0 {name=l2 lab=IOTA}
@@ -55,7 +56,7 @@ C {lab_pin.sym} -820 50 0 0 {name=l26 lab=VBN2}
 C {lab_pin.sym} -780 80 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} -780 50 0 1 {name=l28 lab=VSS}
 T {weak diode, fold nodes at 0.15 to 0.17 V} -740 40 0 0 0.2 0.2 {}
-T {enable, no current while OTA_EN is low} -800 200 0 0 0.3 0.3 {}
+T {enable switches} -800 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 300 0 0 {name=ME1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 270 0 1 {name=l29 lab=IOTA}
 C {lab_pin.sym} -820 300 0 0 {name=l30 lab=OTA_EN_N}
@@ -80,7 +81,7 @@ C {lab_pin.sym} -820 750 0 0 {name=l42 lab=OTA_EN}
 C {lab_pin.sym} -780 780 0 1 {name=l43 lab=VBP2}
 C {lab_pin.sym} -780 750 0 1 {name=l44 lab=VDD}
 T {minimum} -740 740 0 0 0.2 0.2 {}
-T {recycling folded cascode, PMOS inputs at VCM} 0 -1000 0 0 0.3 0.3 {}
+T {recycling folded cascode} 0 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=MT L=1 W=1 nf=1 mult=31 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -880 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} -20 -850 0 0 {name=l50 lab=VBP1}

@@ -12,7 +12,7 @@ C {ipin.sym} -400 -440 0 0 {name=p5 lab=DET_EN_N}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=INL}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=INR}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=DONE}
-T {skewed pair, trips near 100 mV of INR above INL} 0 -700 0 0 0.2 0.2 {}
+T {skewed differential pair} 0 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MBIAS L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l9 sig_type=std_logic lab=IDET}
 C {lab_pin.sym} -20 -600 0 0 {name=l10 sig_type=std_logic lab=IDET}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 820 -570 0 0 {name=l25 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 780 -600 0 0 {name=l26 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 820 -630 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -600 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {mirror 12:1 sets the threshold} 840 -580 0 0 0.2 0.2 {}
+T {mirror 12:1 sets the threshold, INR about 100 mV above INL} 840 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=MOUT L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -570 0 0 {name=l29 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 1180 -600 0 0 {name=l30 sig_type=std_logic lab=MIRROR}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 780 -50 0 0 {name=l46 sig_type=std_logic lab=DET_EN}
 C {lab_pin.sym} 820 -80 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -50 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {holds TRIP_N high while off} 840 -30 0 0 0.2 0.2 {}
-T {logic} 0 150 0 0 0.2 0.2 {}
+T {output logic} 0 150 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 100 250 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 60 250 0 0 {name=l49 sig_type=std_logic lab=TRIP_N}
 C {lab_pin.sym} 140 250 0 0 {name=l50 sig_type=std_logic lab=RESOLVED}
@@ -91,12 +91,10 @@ T {drives the controller input} 660 290 0 0 0.2 0.2 {}
 C {capa.sym} 1000 250 0 0 {name=CW0 m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1000 220 0 0 {name=l56 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 1000 280 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {wire estimate} 1020 280 0 0 0.2 0.2 {}
+T {wire estimates} 1020 280 0 0 0.2 0.2 {}
 C {capa.sym} 1200 250 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1200 220 0 0 {name=l58 sig_type=std_logic lab=TRIP_N}
 C {lab_pin.sym} 1200 280 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {wire estimate} 1220 280 0 0 0.2 0.2 {}
 C {capa.sym} 1400 250 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1400 220 0 0 {name=l60 sig_type=std_logic lab=PAIR}
 C {lab_pin.sym} 1400 280 0 0 {name=l61 sig_type=std_logic lab=VSS}
-T {wire estimate} 1420 280 0 0 0.2 0.2 {}

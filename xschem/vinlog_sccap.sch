@@ -25,7 +25,7 @@ C {ipin.sym} -1400 -490 0 0 {name=p18 lab=AMP_CF[0]}
 C {ipin.sym} -1400 -460 0 0 {name=p19 lab=AMP_CF_N[2]}
 C {ipin.sym} -1400 -430 0 0 {name=p20 lab=AMP_CF_N[1]}
 C {ipin.sym} -1400 -400 0 0 {name=p21 lab=AMP_CF_N[0]}
-T {Cs, 10 units, top plates on X} -1000 -1100 0 0 0.3 0.3 {}
+T {sampling capacitor Cs} -1000 -1100 0 0 0.3 0.3 {}
 T {W = L = 4.82 um gives 50 fF a unit; separate instances so each unit draws its own mismatch} -1000 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 -950 0 0 {name=CS0 model=cap_mim_m3_1 W=4.82 L=4.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1000 -980 0 1 {name=l1 lab=X}
@@ -57,7 +57,8 @@ C {lab_pin.sym} -40 -920 0 1 {name=l18 lab=BS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -950 0 0 {name=CS9 model=cap_mim_m3_1 W=4.82 L=4.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 -980 0 1 {name=l19 lab=X}
 C {lab_pin.sym} 80 -920 0 1 {name=l20 lab=BS}
-T {Cf, 5 + 2 + 3 units, top plates on X; group k follows AMP_CF[k]} -1000 -820 0 0 0.3 0.3 {}
+T {feedback capacitors Cf} -1000 -820 0 0 0.3 0.3 {}
+T {5 + 2 + 3 units, group k follows AMP_CF[k]} -1000 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 -700 0 0 {name=CF0 model=cap_mim_m3_1 W=4.82 L=4.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1000 -730 0 1 {name=l21 lab=X}
 C {lab_pin.sym} -1000 -670 0 1 {name=l22 lab=BF0}
@@ -157,7 +158,7 @@ C {lab_pin.sym} -320 450 0 0 {name=l82 lab=AMP_XO_N}
 C {lab_pin.sym} -280 480 0 1 {name=l83 lab=VCM}
 C {lab_pin.sym} -280 450 0 1 {name=l84 lab=VSS}
 T {minimum, XM to VCM while AMP_XO is low} -240 440 0 0 0.2 0.2 {}
-T {Cf output plates: OUT when AMP_CF[k] is high, else VSS} 400 -550 0 0 0.3 0.3 {}
+T {Cf output plate switches} 400 -550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -450 0 0 {name=MF0A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 1 {name=l85 lab=BF0}
 C {lab_pin.sym} 380 -450 0 0 {name=l86 lab=AMP_CF[0]}
@@ -223,12 +224,10 @@ T {wire estimate, Cs input plate} 640 140 0 0 0.2 0.2 {}
 C {capa.sym} 800 150 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 120 0 1 {name=l125 lab=BF0}
 C {lab_pin.sym} 800 180 0 1 {name=l126 lab=VSS}
-T {wire estimate} 840 140 0 0 0.2 0.2 {}
+T {wire estimates, Cf plates} 840 140 0 0 0.2 0.2 {}
 C {capa.sym} 1000 150 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 120 0 1 {name=l127 lab=BF1}
 C {lab_pin.sym} 1000 180 0 1 {name=l128 lab=VSS}
-T {wire estimate} 1040 140 0 0 0.2 0.2 {}
 C {capa.sym} 1200 150 0 0 {name=CW5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 120 0 1 {name=l129 lab=BF2}
 C {lab_pin.sym} 1200 180 0 1 {name=l130 lab=VSS}
-T {wire estimate} 1240 140 0 0 0.2 0.2 {}
