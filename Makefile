@@ -13,7 +13,8 @@ TOOLS := xschem ngspice iverilog vvp yosys sta openroad magic signoff python3
 
 .PHONY: all build netlists layout layout-picture check-tools unit test signoff pending demo clean \
 	bench-ranging bench-tracking bench-logcal bench-latch_offset bench-settle bench-amp \
-	bench-amp_loop bench-idac bench-power bench-compliance bench-gbuf_loop bench-decision
+	bench-amp_loop bench-idac bench-power bench-compliance bench-gbuf_loop bench-model bench-model_agree \
+	datasheet
 
 all: build
 
@@ -71,6 +72,14 @@ signoff: build
 
 pending:
 	@cat signoff/pending
+
+# the datasheet's tables, the README's results and the curves, from the run in
+# RUN, named by LABEL
+RUN ?= $(BUILD)/signoff/vinlog
+LABEL ?= the signoff run in $(RUN)
+datasheet:
+	python3 doc/results.py $(RUN) "$(LABEL)"
+	python3 doc/plots.py $(RUN) "$(LABEL)"
 
 # one bench at one corner while designing
 bench-%: build

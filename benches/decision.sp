@@ -3,6 +3,7 @@ vinlog decision: where the four decision residues land against their thresholds
 * the bias cell comes first in every block deck of the model, so that it takes
 * the same mismatch draws in each
 .include $ROOT/benches/bench_lines.spice
+.include $ROOT/benches/schedule.spice
 vsupply vdd 0 {vdd}
 ibias ibp 0 100n
 ribias ibp 0 10g
@@ -12,7 +13,7 @@ xbias vdd 0 ib vb vcm pre gbuf gbuf_n lat_en lat_en_n det_en det_en_n ota ota_n 
 + vinlog_bias
 
 .param f_up=213 f_gain1=538 f_gain2=709 f_down=994
-.param tick=13.0208333u edge=2n transfer=50n gap={tick} grid=0.1u
+.param edge=2n transfer=50n gap={tick} grid=0.1u
 .param s2=2u s3={s2+4*tick}
 + s4={s3+4*tick+gap} s5={s4+4*tick+gap} s6={s5+4*tick+gap} s7={s6+4*tick+gap}
 .csparam tick={tick} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} half={vdd/2}

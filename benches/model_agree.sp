@@ -1,10 +1,11 @@
 vinlog model_agree: counts of eight residues through the controller's calibration path
 .include $ROOT/spice/vinlog_ctrl_xspice.spice
+.include $ROOT/benches/schedule.spice
 * outputs follow their clock edge by 100 ns, so that d_cosim can hand them over
 * without cutting back an analog step that Icarus has already passed
 .model vinlog_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/vinlog_ctrl_cosim.vvp"] delay=100n
 
-.param tick=13.0208333u trst=5u
+.param trst=5u
 .param tstop={56*tick}
 .csparam tick={tick}
 .csparam tstop={tstop}

@@ -307,3 +307,26 @@ Benches
 - signoff sim simulates the netlists as last built, so a run made after a
   schematic change and before make netlists judged the old circuit. Netlists
   are rebuilt before every bench run.
+
+Step-up threshold on the edge of the keep band
+----------------------------------------------
+
+With the step-up threshold at a 0.225 V drop (fraction 243), a sensor whose
+drop lies just above it must keep its current but reads within a count of the
+threshold. The 2.28 MOhm sensor of the 15-sensor sweep drops 0.2276 V at
+0.1 uA, 0.35 count above it, and the model gave a wrong-sub-range probability
+of about 0.3 per sample. Each step threshold now sits at the geometric middle
+of the band where either decision is right: 0.212 V between 0.2 and 0.225 V
+(fraction 213), and 1.035 V between 0.975 and 1.1 V (fraction 994). Every
+sensor in the keep band then lies at least 2.6 counts from a step threshold.
+
+Latch deck without an operating point
+-------------------------------------
+
+With gmin at 1e-15 in the latch deck, two of ten slow dies found no operating
+point, and ngspice began from a transient one. The bias was still settling
+through the two calibration conversions, which resolved 2 us early, and the
+model read a wrong-sub-range probability of 1 for those dies. The deck now
+keeps ngspice's default gmin, with which every die converges; on a die that
+converged before, the times moved by less than 0.1 ns. The model bench now
+refuses a block run that starts from a transient operating point.
