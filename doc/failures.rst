@@ -318,7 +318,8 @@ threshold. The 2.28 MOhm sensor of the 15-sensor sweep drops 0.2276 V at
 of about 0.3 per sample. Each step threshold now sits at the geometric middle
 of the band where either decision is right: 0.212 V between 0.2 and 0.225 V
 (fraction 213), and 1.035 V between 0.975 and 1.1 V (fraction 994). Every
-sensor in the keep band then lies at least 2.6 counts from a step threshold.
+sensor in the keep band then lies 0.06 e-fold, or 2.5 counts or more, from a
+step threshold.
 
 Latch deck without an operating point
 -------------------------------------
