@@ -5,7 +5,6 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan, and again later by a second reading of the plan.
 Each finding gives a failing case. The table records the finding, its severity,
 the fix that the design carries and the test or run that must show the fix.
-Rows marked pending in the last column are not built yet.
 
 ======  ========  ==============================  ===========================  ==================================
 Ref     Severity  Failing case                    Fix                          Test or run
@@ -19,14 +18,14 @@ R2      serious   OTA switched on after Cs        OTA_EN at A-1, before Cs     a
                                                                                A f it read -7.7 to -55.5%
 R3      serious   step thresholds exactly 4x      step up below 0.225 V, down  controller testbench, each boundary
                   apart make the current hunt     above 0.975 V (0.080 e-fold  with ratios 2% off both ways;
-                  near 590 kOhm                   hysteresis)                  model sweep (pending)
+                  near 590 kOhm                   hysteresis), moved by R35    model sweep (p_wrong)
 R4      serious   thresholds set at reset drift   background 5 mV and 40 mV    controller testbench with a 20%
-                  13 K away from calibration      conversions each period,     slope drift; model figure after
-                                                  running averages             60 K (pending)
+                  13 K away from calibration      conversions each period,     slope drift; p_wrong with the
+                                                  running averages             running sums in steady state
 R5      serious   ADC's 10 pF at 0 V pulls VOUT   52 us hold, ADC acquires in  amp bench prints kick_err_pct 25 us
                   from 1.0 to 0.33 V              its last 25 us               after the ADC connects
 R6      serious   1.5 mV offset sigma gives 3e-2  0.5 mV design target for     latch_offset; p_wrong per die
-                  misses on a 0.199 V drop        the latch, offset drawn per  (pending)
+                  misses on a 0.199 V drop        the latch, offset drawn per  at every corner
                                                   die in the model
 R7      serious   count starts at a random        transfer and count start on  cal_residue at every corner
                   CLK_CNT phase, 1.4 counts of    the same gated CLK_CNT edge
@@ -35,7 +34,7 @@ R8      serious   255 idle branches leak into     two low-Vt PMOS switches in  l
                   SENSE_P when hot                series a group, middle node  with 1.1 V on SENSE_P, every
                                                   clamped to VSS while idle    corner
 R9      serious   model's 1.62 V row used block   model runs its decks at      p_wrong prints the supply used
-                  runs at other supplies          SIGNOFF_VDD                  (pending)
+                  runs at other supplies          SIGNOFF_VDD                  (supply_v)
 R10     serious   a 32 MHz analog clock makes a   CLK_CNT is digital and       CPU seconds of each whole-circuit
                   whole-circuit run take hours    reaches the counter only     run in doc/cpu_time.rst
                                                   through the clock gate
@@ -45,8 +44,8 @@ R11     serious   clock power and detector        one clock-gate cell on       p
 R12     minor     MIM slow corner +14 to +16% on  Cs samples at tick 23, node  sensor_settle
                   small units, sensor settles in  capped at 3.0 pF after C_S
                   271 us                          is released
-R13     minor     L(3) of three ticks settles to  L(3) of four ticks           model settling term at c = 3
-                  only 1.5 to 2.7%                                             (pending)
+R13     minor     L(3) of three ticks settles to  L(3) of four ticks, now six  ranging at 1.8 MOhm (c = 3) on the
+                  only 1.5 to 2.7%                                             transistors, every corner
 R14     serious   256 units turned on together    auto-zeroed buffer drives    settle bench compares the 10 kOhm
                   pull the shared gate line down  the gate line during         drop at the latch and amplifier
                   40 mV; the 10 kOhm drop reads   excitation, at full current  sampling instants with its DC value
@@ -140,6 +139,27 @@ R33     minor     the 10 kOhm drop one tick       buffer tails on their own    i
 R34     minor     the excitation current fell     the same buffer change       idac_compliance at every corner;
                   0.531% over the window at fs,   (-0.464%)                    make crossings at the six
                   1.62 V, 85 C                                                 crossings
+R35     serious   with the step-up threshold at   each step threshold at the   p_wrong per die at every corner,
+                  0.225 V the 2.28 MOhm sensor    geometric middle of its      1.62 V; decision_landing; the
+                  at 0.1 uA (0.2276 V) must       either-way band: 0.212 V     controller testbench at each
+                  stay but steps with             (213) and 1.035 V (994)      boundary
+                  probability 0.3
+R36     serious   a residue offset bends the      none: the offset after       latch_offset (sigma 0.02 mV of
+                  5 and 40 mV interpolation;      auto-zero stays far below    residue on the extracted core);
+                  at 1.5 mV the step-up           the 0.5 mV target, and the   p_wrong with each die's law
+                  threshold lands 2 to 3          model runs each die's own
+                  counts off and p_wrong          law
+                  reaches 4e-2
+R37     minor     drops of 0.200 to 0.212 V       the model holds a valid      p_wrong
+                  may stay at gain 2.0, so a      output in range with the
+                  valid VOUT lies within 6 mV     amplifier's 0.25% error
+                  of 0.4 V                        either way
+R38     minor     the running mean's rounding     none: the model carries the  p_wrong (start-up and running
+                  leaves up to 0.5 count of       controller's exact update    sums); background_counts
+                  bias in each average
+R39     minor     at 24 counts per e-fold and     latch_slope at least 36      model_agree at every corner
+                  0.5 mV offset sigma the         counts per e-fold
+                  2.28 MOhm case gives 1.1e-4
 ======  ========  ==============================  ===========================  ==================================
 
 R14 and R15 came from the second reading of the plan. R14 was shown on the
@@ -160,3 +180,9 @@ The planted layout fault, one C_S unit's bottom plate on unit 0's switches, is
 caught by LVS. R32 to R34 came from the crossings of the ranges, which make
 crossings runs outside CI because the fs process is no corner of the
 configuration.
+
+R35 to R39 came from a reading of the moved step thresholds and the error
+model's definition of a wrong sub-range, given only the specification, the plan
+and the change. R35 was found by the model on the landed design. The cases of
+R36 to R39 were worked by hand over the 15 sensors with 2% current ratios,
+offsets of up to 4.5 mV and slopes of 42 to 53 counts per e-fold.

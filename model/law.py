@@ -24,6 +24,10 @@ WINDOW = (0.2, 1.1)
 KEEP = (0.225, 0.975)
 OUTPUT = (0.4, 1.2)
 
+# the amplifier's gain error budget, held by its own row; a valid output must stay
+# in range with this error either way
+AMP_ERROR = 0.0025
+
 # thresholds as the controller holds them, in 1/1024 of (c5 - c40) from c5
 FRACTIONS = {'up': 213, 'gain1': 538, 'gain2': 709, 'down': 994}
 
@@ -168,7 +172,8 @@ def is_wrong(drop, step, gain):
         return True
     if step != 0 and KEEP[0] <= drop <= KEEP[1]:
         return True
-    return step == 0 and not OUTPUT[0] <= GAINS[gain] * drop <= OUTPUT[1]
+    vout = GAINS[gain] * drop
+    return step == 0 and not OUTPUT[0] <= vout * (1 - AMP_ERROR) <= vout * (1 + AMP_ERROR) <= OUTPUT[1]
 
 
 def adc_reading(vout):

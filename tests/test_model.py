@@ -97,6 +97,12 @@ class Controller(unittest.TestCase):
         self.assertTrue(law.is_wrong(0.7, 0, 0))
         self.assertFalse(law.is_wrong(0.7, 0, 2))
 
+    def test_a_valid_output_keeps_the_amplifier_budget(self):
+        self.assertFalse(law.is_wrong(0.2006, 0, 0))
+        self.assertTrue(law.is_wrong(0.2004, 0, 0))
+        self.assertFalse(law.is_wrong(0.5985, 0, 0))
+        self.assertTrue(law.is_wrong(0.5990, 0, 0))
+
 
 class Quantization(unittest.TestCase):
     def test_a_quiet_count_is_one_code(self):
