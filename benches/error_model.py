@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""The error and noise model of one die at one corner, from its own block runs.
-
-Three block decks run through the netlist under test at SIGNOFF_VDD: the latch
-and detector through calibration and the four threshold drops (decision.sp), the
-excitation currents (idac.sp), and the latch's noise in auto-zero
-(latch_noise.sp). The model in model/ then sweeps the 15 sensors.
-"""
+"""The error and noise model of one die at one corner, from its own block runs at SIGNOFF_VDD."""
 
 import math
 import os
@@ -20,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, 'benches'))
 import decision  # noqa: E402
 from model import law, sweep  # noqa: E402
 
-DECKS = ('decision', 'idac', 'latch_noise')
+DECKS = ('decision', 'idac_ratio', 'latch_noise')
 CURRENT_NAMES = ('25u6', '6u4', '1u6', '0u4', '0u1')
 
 # ngspice has no periodic noise analysis: the noise frozen on the latch nodes when
@@ -141,7 +135,7 @@ def main():
     try:
         texts = {name: simulate(folder, name, header, netlist) for name in DECKS}
         latch = figures(texts['decision'], decision.NEEDED + ('supply_v',), 'decision')
-        idac = figures(texts['idac'], tuple(f'err_{name}_pct' for name in CURRENT_NAMES), 'idac')
+        idac = figures(texts['idac_ratio'], tuple(f'err_{name}_pct' for name in CURRENT_NAMES), 'idac_ratio')
         noise = figures(texts['latch_noise'], ('node_noise_uv',), 'latch_noise')
         lines = report(latch, idac, noise)
     except (ModelError, decision.BenchError, OSError) as error:

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """The model's count law against the transistors' counter codes.
 
-The law count = c5 - slope ln(v / v5) is fitted on the 5 and 40 mV start-up
-conversions alone, by their resolve times, and predicts the codes of the other
-40 mV-path conversions, whose VCAL gives residues between the two. The die's
-CLK_CNT phase is read off the fitted conversions, whose codes and times both
-are known.
+The law is fitted on the 5 and 40 mV start-up conversions alone and predicts the
+codes of the 40 mV-path conversions whose VCAL gives residues between the two.
+The counter's phase is known only as far as the fitted conversions bound it, so
+a prediction is the codes that the law's time gives over that interval.
 """
 
 import math
@@ -77,13 +76,30 @@ def split(conversions):
 
 
 def phase(fitted):
-    """The offset u with code = floor(time + u) on every fitted conversion, the middle
-    of the interval that they allow, or their mean if no single u fits them all."""
+    """The interval of offsets u with code = floor(time + u) on every fitted conversion,
+    or their mean give or take nothing if no single u fits them all."""
     low = max(code - time for _, code, time, _ in fitted)
     high = min(code - time + 1 for _, code, time, _ in fitted)
     if low < high:
-        return (low + high) / 2
-    return sum(code - time for _, code, time, _ in fitted) / len(fitted) + 0.5
+        return low, high
+    middle = sum(code - time for _, code, time, _ in fitted) / len(fitted) + 0.5
+    return middle, middle
+
+
+def codes(time, offsets):
+    """The codes that a time gives over an interval of offsets."""
+    low, high = offsets
+    return math.floor(time + low), max(math.floor(time + low), math.ceil(time + high) - 1)
+
+
+def miss(code, predicted):
+    """How far a code lies outside the predicted codes, signed as prediction minus code."""
+    low, high = predicted
+    if code < low:
+        return low - code
+    if code > high:
+        return high - code
+    return 0
 
 
 def worst(values):
@@ -107,17 +123,17 @@ def figures(text):
     if not t5 > t40:
         raise AgreeError('the 5 mV conversions resolved no later than the 40 mV one')
     slope = (t5 - t40) / math.log(v40 / v5)
-    offset = phase(fitted)
+    offsets = phase(fitted)
 
     result = {'counts_per_efold': slope, 'c5_code': max(code for _, code, _, _ in five)}
     diffs, errors = [], []
     for _, code, time, drop in compared:
         model_time = t5 - slope * math.log(drop / v5)
-        model_code = math.floor(model_time + offset)
+        predicted = codes(model_time, offsets)
         residue = f'{drop / 27.5 * 1e3:.1f}'.replace('.', 'mv')
         result[f'code_{residue}'] = code
-        result[f'model_{residue}'] = model_code
-        diffs.append(model_code - code)
+        result[f'model_{residue}'] = math.floor(model_time + sum(offsets) / 2)
+        diffs.append(miss(code, predicted))
         errors.append(model_time - time)
     result['count_diff'] = worst(diffs)
     result['law_err_counts'] = worst(errors)

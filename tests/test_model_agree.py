@@ -37,7 +37,18 @@ class KnownAnswers(unittest.TestCase):
     def test_phase_from_the_fitted_conversions(self):
         fitted = [(2, 10, 9.7, 0.1), (2, 10, 9.5, 0.1), (3, 4, 3.9, 1.0)]
         # each allows [code - time, code - time + 1), together [0.5, 1.1)
-        self.assertAlmostEqual(model_agree.phase(fitted), 0.8, places=9)
+        low, high = model_agree.phase(fitted)
+        self.assertAlmostEqual(low, 0.5, places=9)
+        self.assertAlmostEqual(high, 1.1, places=9)
+
+    def test_codes_over_the_phase_interval(self):
+        self.assertEqual(model_agree.codes(99.53, (0.275, 0.7)), (99, 100))
+        self.assertEqual(model_agree.codes(142.14, (0.275, 0.7)), (142, 142))
+
+    def test_miss_outside_the_predicted_codes(self):
+        self.assertEqual(model_agree.miss(101, (99, 100)), -1)
+        self.assertEqual(model_agree.miss(97, (99, 100)), 2)
+        self.assertEqual(model_agree.miss(100, (99, 100)), 0)
 
 
 class BadInput(unittest.TestCase):
