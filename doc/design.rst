@@ -618,3 +618,47 @@ Only the clock-gate cell (sky130_fd_sc_hd__dlclkp_1) sits on the free-running
 CLK_CNT. Its enable opens at L+1 r; the transfer register and the 9-bit
 counter start on the second gated edge, so LAT_AZ has fallen first, and a count
 ends two gated edges after DONE.
+
+Error and noise model
+---------------------
+
+The model in model/ carries the full resistance sweep, which no transistor run
+can reach at a probability of 1e-4. For each die at each corner the model bench
+runs three block decks through the netlist under test at the row's supply, with
+vinlog_bias placed first in each, so that the bias takes the same mismatch
+draws in all three:
+
+=================  ==========================================================
+Deck               What the model takes from it
+=================  ==========================================================
+decision.sp        resolve times of a 5 mV and a 40 mV calibration and of the
+                   drops at the four thresholds, in the controller's schedule
+idac_ratio.sp      each settled current against IBIAS, untrimmed
+latch_noise.sp     differential noise of OUTL and OUTR in auto-zero (.noise)
+=================  ==========================================================
+
+The count of a sample is n = b - k ln(V + V0), in CLK_CNT periods, with V the
+drop. The three parameters are fitted by least squares on the four threshold
+drops, so V0 holds the latch's offset and any bend of the law near the window.
+The thresholds are computed as the controller does, from the sums of four
+calibration counts at start-up and from the stationary state of its running
+mean later, with its rounding. A count is floor(n + u + e): the counter's phase
+u is the same for every conversion of a die and is taken as uniform over dies,
+and e is normal. Its spread is the node noise times the square root of two, for
+the noise of regeneration, referred to the drop through the attenuation of
+27.5. ngspice has no periodic noise analysis, so this noise is an estimate.
+
+A decision is wrong when the sample stays at a current whose drop lies outside
+0.2 to 1.1 V, steps away from a current whose drop lies between 0.225 and
+0.975 V, or marks valid an output that leaves 0.4 to 1.2 V with the
+amplifier's 0.25% error either way. p_wrong is the worst, over the 15
+log-spaced sensors from 10 kOhm to 10 MOhm at every current whose window holds
+each, of the probability per sample. The recovered resistance uses the die's
+untrimmed currents, the ideal gain and an ideal 10-bit ADC of 1.2 V full scale.
+
+model_agree checks the law's form against the latch with its resolve detector
+and the controller's counter. The controller calibrates as in operation, with
+VCAL set so that three of its 40 mV-path conversions and the first background
+one see 8.18, 14.1, 21.1 and 35.5 mV. The law is fitted on the 5 and 40 mV
+conversions alone and predicts the codes of the other four, over the range of
+counter phase that the fitted conversions allow.
