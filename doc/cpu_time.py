@@ -11,11 +11,15 @@ ELAPSED = re.compile(r'^Total elapsed time \(seconds\) = ([0-9.eE+-]+)', re.M)
 
 
 def collect(folder):
+    """Per bench, the ngspice time of each run: a deck's run.log, or every ngspice
+    log that a command bench writes in its run folder."""
     times = defaultdict(list)
-    for log in sorted(glob.glob(os.path.join(folder, 'spec', '*', '*', 'run.log'))):
-        bench = log.split(os.sep)[-3]
-        with open(log) as handle:
-            values = [float(value) for value in ELAPSED.findall(handle.read())]
+    for run in sorted(glob.glob(os.path.join(folder, 'spec', '*', '*', ''))):
+        bench = run.split(os.sep)[-3]
+        values = []
+        for log in sorted(glob.glob(os.path.join(run, '*.log'))):
+            with open(log) as handle:
+                values += [float(value) for value in ELAPSED.findall(handle.read())]
         if values:
             times[bench].append(sum(values))
     return times
@@ -31,8 +35,9 @@ def table(times, title):
              'CPU time', '========', '',
              f'Time of each bench ({title}), summed over its runs, with the longest run.',
              'Each figure is the elapsed time that ngspice reports for one run, and each',
-             'run is a single-threaded process, one to a core. Command benches print no',
-             'such time and are not listed.', '',
+             'run is a single-threaded process, one to a core. A command bench counts the',
+             'ngspice runs that it starts; its own Python time and any other tool are not',
+             'counted.', '',
              rule, f'{"Bench":<{max(width, 5)}}  Runs  CPU s       Longest s', rule]
     for bench, count, total, longest in rows:
         lines.append(f'{bench:<{max(width, 5)}}  {count:<4}  {total:<10.0f}  {longest:.0f}')

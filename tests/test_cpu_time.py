@@ -17,6 +17,9 @@ class CpuTime(unittest.TestCase):
         row = [line for line in text.splitlines() if line.startswith("amp")][0].split()
         self.assertEqual(row[1:], ["2", "15", "10"])
 
+    def test_a_command_bench_sums_its_decks(self):
+        self.assertEqual(cpu_time.collect(CASE)["model"], [57.5])
+
     def test_nothing_to_report_fails(self):
         with self.assertRaises(SystemExit):
             cpu_time.table({}, "empty")
