@@ -66,7 +66,7 @@ reason and which CI prints after every run. Besides it: ngspice 45 with XSPICE
 d_cosim, xschem, Magic (the latch core's layout, and with netgen and KLayout
 its DRC, LVS and extraction through signoff), Icarus Verilog, Yosys, OpenSTA and
 OpenROAD with its flow scripts, the sky130A kit under PDK_ROOT (sky130_fd_pr and
-sky130_fd_sc_hd), GNU make and Python 3 with NumPy 2.4.6.
+sky130_fd_sc_hd), GNU make and Python 3 with NumPy 2.4.6 (and Matplotlib 3.11.2 for the datasheet's curves).
 
 ## Running
 
@@ -95,6 +95,7 @@ Other targets:
 | `make logic-power` | the controller's power from its synthesised netlist with simulated activity |
 | `make ctrl-flow` | the controller through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make netlists` | the xschem leaf cells as SPICE |
+| `make datasheet RUN=build/signoff/vinlog LABEL="..."` | the datasheet's results table, the README's results and the curves, from the run in RUN |
 
 ## Files
 
@@ -104,9 +105,10 @@ Other targets:
 | spice/ | vinlog_scamp, vinlog_analog, vinlog (with the controller), vinlog_ctrl_xspice |
 | layout/ | the latch core's Magic Tcl script and its picture script |
 | rtl/ | vinlog_ctrl.sv, the controller |
-| benches/ | ngspice decks, their post-processing and the power sum |
+| benches/ | ngspice decks, their post-processing, the power sum and the model's bench |
+| model/ | the error and noise model: the conversion's equations (law.py) and the resistance sweep (sweep.py) |
 | tb/ | the controller's testbenches |
 | syn/ | synthesis, logic power and flow scripts |
 | signoff/ | the configurations, the project's copy of the locked limits, the open list, and the crossings' corners |
 | tests/ | unit tests of the measurements, their cases, planted faults |
-| doc/ | design reference, design review, design failures, CPU times, crossings, the latch core's layout picture |
+| doc/ | datasheet with its curves and generated results, design reference, design review, design failures, CPU times, crossings, the latch core's layout picture |
