@@ -14,7 +14,7 @@ TOOLS := xschem ngspice iverilog vvp yosys sta openroad magic signoff python3
 .PHONY: all build netlists layout layout-picture check-tools unit test signoff pending demo clean \
 	bench-ranging bench-tracking bench-logcal bench-latch_offset bench-settle bench-amp \
 	bench-amp_loop bench-idac bench-power bench-compliance bench-gbuf_loop bench-model bench-model_agree \
-	datasheet
+	datasheet power-sweep
 
 all: build
 
@@ -84,6 +84,10 @@ datasheet:
 # one bench at one corner while designing
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# the power bench at tt for five sensors, one after another, into doc/power_sweep.csv
+power-sweep: build
+	python3 doc/power_sweep.py doc/power_sweep.csv
 
 # one conversion of a sensor (R in ohms, suffix k or M allowed) at tt
 R ?= 320k

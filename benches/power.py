@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Average power at 10 kOhm: supply charge of the active ticks of one sample period,
+"""Average power at one sensor: supply charge of the active ticks of one sample period,
 from a transistor run of vinlog_analog driven by the controller's own lines, plus
 the settled idle current over the other ticks, plus the controller's power from its
-synthesised netlist with simulated activity.
+synthesised netlist with simulated activity. The sensor is 10 kOhm unless
+POWER_SENSOR_OHM names another, and the record, the deck and the logic's activity
+run all take it, starting from the index whose current puts its drop inside 0.225
+to 0.975 V.
 
 The active window comes from the controller's line record: it runs from the
 record's start to the end of the period's last latch conversion (LAT_EN's last
@@ -37,10 +40,54 @@ IDLE_AVERAGE_TICKS = 2
 SLACK_TICKS = 0.01
 EDGE = 1e-9
 T0 = 20e-6
+SENSOR_VARIABLE = 'POWER_SENSOR_OHM'
+SENSOR_OHM = 10e3
+FULL_SCALE_A = 25.6e-6
+CURRENT_RATIO = 4
+INDICES = 5
+DROP_LOW = 0.225
+DROP_HIGH = 0.975
 
 
 class PowerError(Exception):
     pass
+
+
+def sensor_ohm(environ):
+    text = environ.get(SENSOR_VARIABLE, '').strip()
+    if not text:
+        return SENSOR_OHM
+    try:
+        value = float(text)
+    except ValueError:
+        raise PowerError(f'{SENSOR_VARIABLE} is not a number: {text!r}') from None
+    if not math.isfinite(value) or value <= 0:
+        raise PowerError(f'{SENSOR_VARIABLE} is not a positive resistance: {text!r}')
+    return value
+
+
+def range_index(ohm):
+    """Index of the largest current whose drop across the sensor is inside the window."""
+    for index in range(INDICES):
+        drop = FULL_SCALE_A / CURRENT_RATIO ** index * ohm
+        if DROP_LOW <= drop <= DROP_HIGH:
+            return index
+    raise PowerError(f'no current puts the drop of {ohm:.6g} ohm inside {DROP_LOW} to {DROP_HIGH} V')
+
+
+def stated(text, name):
+    match = re.search(rf'^{name} = ([0-9]+(?:\.[0-9]+)?)$', text, re.M)
+    if not match:
+        raise PowerError(f'the run states no {name}')
+    return float(match.group(1))
+
+
+def check_sensor(text, ohm, index):
+    """The run must state the sensor and starting index that it was given."""
+    if not math.isclose(stated(text, 'sensor_ohm'), ohm, rel_tol=1e-6):
+        raise PowerError(f'the run simulated {stated(text, "sensor_ohm"):.6g} ohm, not {ohm:.6g}')
+    if stated(text, 'range_init') != index:
+        raise PowerError(f'the run started from index {stated(text, "range_init"):.0f}, not {index}')
 
 
 def read_lines(text):
@@ -64,19 +111,25 @@ def read_lines(text):
 def read_record(text):
     """Rows of a whole record: its lines, and the period and tick that it states."""
     rows = read_lines(text)
-    stated = {}
-    for name in ('tick_ns', 'period_ns'):
-        match = re.search(rf'^{name} = ([0-9]+(?:\.[0-9]+)?)$', text, re.M)
-        if not match:
-            raise PowerError(f'the line record states no {name}')
-        stated[name] = float(match.group(1)) * 1e-9
-    if not math.isclose(stated['tick_ns'], TICK, rel_tol=1e-6):
-        raise PowerError(f'the record\'s tick is {stated["tick_ns"] * 1e9:.4f} ns, '
-                         f'not {TICK * 1e9:.4f} ns')
-    if not math.isclose(stated['period_ns'], TICKS * TICK, rel_tol=1e-6):
-        raise PowerError(f'the record spans {stated["period_ns"] / TICK:.3f} ticks, not one '
-                         f'sample period of {TICKS}')
+    tick = stated(text, 'tick_ns') * 1e-9
+    period = stated(text, 'period_ns') * 1e-9
+    if not math.isclose(tick, TICK, rel_tol=1e-6):
+        raise PowerError(f'the record\'s tick is {tick * 1e9:.4f} ns, not {TICK * 1e9:.4f} ns')
+    if not math.isclose(period, TICKS * TICK, rel_tol=1e-6):
+        raise PowerError(f'the record spans {period / TICK:.3f} ticks, not one sample period of {TICKS}')
     return rows
+
+
+def check_settled(rows, index):
+    """The recorded period must drive the sensor from its own index and not step."""
+    groups = '0' * index + '1' * (INDICES - index)
+    step = NAMES.index('STEP')
+    driven = {bits[:INDICES] for _, bits in rows} - {'0' * INDICES}
+    if driven != {groups}:
+        raise PowerError(f'the record drives IDAC_EN {", ".join(sorted(driven)) or "never"}, '
+                         f'not {groups} for index {index}')
+    if any(bits[step] == '1' for _, bits in rows):
+        raise PowerError('STEP is asserted in the recorded period, so it is not a settled one')
 
 
 def active_ticks(rows):
@@ -118,8 +171,8 @@ def pwl(rows, bit, vdd):
     return f'pwl({text})'
 
 
-def deck(rows, vdd, active):
-    lines = ['vinlog power: one sample period at 10 kOhm from the controller\'s lines',
+def deck(rows, vdd, active, ohm):
+    lines = [f'vinlog power: one sample period at {ohm:.6g} ohm from the controller\'s lines',
              f'.include {os.environ["SIGNOFF_HEADER"]}',
              f'.include {os.environ["SIGNOFF_NETLIST"]}',
              f'.include {ROOT}/spice/vinlog_scamp.spice',
@@ -127,7 +180,7 @@ def deck(rows, vdd, active):
              'vdd vdd 0 {vdd}',
              'ibias ibp 0 100n', 'ribias ibp 0 10g', 'rib ibp ib 100', 'cib ib 0 2p',
              'vcal vcalp 0 1.1', 'rcal vcalp vcal 50',
-             'rsens sp sbot 10k', 'csens sp sbot 2p', 'rret sbot 0 1', 'rkel sbot sn 10',
+             f'rsens sp sbot {ohm:.12g}', 'csens sp sbot 2p', 'rret sbot 0 1', 'rkel sbot sn 10',
              'cload vout 0 5p', 'sadc vout adc valid_c 0 adcsw', 'sdis adc 0 0 valid_c dissw', 'cadc adc 0 10p',
              '.model adcsw sw vt={vdd/2} vh=0 ron=2k roff=1e15',
              '.model dissw sw vt={-vdd/2} vh=0 ron=1k roff=1e15',
@@ -200,28 +253,37 @@ def main():
         return 1
     vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
     try:
+        ohm = sensor_ohm(os.environ)
+        index = range_index(ohm)
         run(['iverilog', '-g2012', '-Itb', '-DFUNCTIONAL', '-DUNIT_DELAY=#1', '-s', 'vinlog_ctrl_lines_tb',
              '-o', os.path.join(folder, 'lines.vvp'),
              os.path.join(KIT, 'verilog', 'primitives.v'), os.path.join(KIT, 'verilog', 'sky130_fd_sc_hd.v'),
              'rtl/vinlog_ctrl.sv', 'tb/vinlog_sensor_model.sv', 'tb/vinlog_ctrl_lines_tb.sv'],
             ROOT, os.path.join(folder, 'lines_build.log'))
-        record = run(['vvp', '-n', os.path.join(folder, 'lines.vvp')], ROOT, os.path.join(folder, 'lines.log'))
+        record = run(['vvp', '-n', os.path.join(folder, 'lines.vvp'), f'+sensor_ohm={ohm:.12g}',
+                      f'+range_init={index}'], ROOT, os.path.join(folder, 'lines.log'))
         if not re.search(r'^model_errors = 0$', record, re.M):
             raise PowerError('the controller run reported model errors')
+        check_sensor(record, ohm, index)
         rows = read_record(record)
+        check_settled(rows, index)
         active = active_ticks(rows)
         with open(os.path.join(folder, 'power.sp'), 'w') as handle:
-            handle.write(deck(rows, vdd, active).replace('{vdd}', f'{vdd}').replace('{vdd/2}', f'{vdd / 2}')
+            handle.write(deck(rows, vdd, active, ohm).replace('{vdd}', f'{vdd}').replace('{vdd/2}', f'{vdd / 2}')
                          .replace('{-vdd/2}', f'{-vdd / 2}'))
         log = run(['ngspice', '-b', 'power.sp'], folder, os.path.join(folder, 'power.log'))
         if re.search(r'^Error', log, re.M):
             raise PowerError('ngspice reported an error; see power.log')
         values = measure(log)
-        logic = logic_power(run(['make', '-s', 'logic-power'], ROOT, os.path.join(folder, 'logic.log')))
+        logic_log = run(['make', '-s', 'logic-power', f'LOGIC_SENSOR_OHM={ohm:.12g}', f'LOGIC_RANGE_INIT={index}'],
+                        ROOT, os.path.join(folder, 'logic.log'))
+        check_sensor(logic_log, ohm, index)
+        logic = logic_power(logic_log)
         analog_uw, power_uw = total(values['q_active'], values['i_idle'], logic, vdd, active)
     except PowerError as error:
         print(f'power: {error}', file=sys.stderr)
         return 1
+    print(f'sensor_ohm = {ohm:.6g}')
     print(f'active_ticks = {active}')
     print(f'idle_ua = {-values["i_idle"] * 1e6:.6g}')
     print(f'active_pc = {-values["q_active"] * 1e12:.6g}')

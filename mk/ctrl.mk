@@ -81,13 +81,17 @@ ctrl-reset-figures: $(BUILD)/ctrl/reset_rtl.vvp $(BUILD)/ctrl/reset_gate.vvp
 	@$(call ctrl_expect_line,unknown_outputs,$(BUILD)/ctrl/reset_gate.log)
 	@cat $(BUILD)/ctrl/reset_rtl.log $(BUILD)/ctrl/reset_gate.log | grep -E '^unknown_outputs = ' | sort -n -k3 | tail -1
 
-# gate-level run at 10 kOhm, activity over whole sample periods, OpenSTA power
+# gate-level run, activity over whole sample periods, OpenSTA power
+LOGIC_SENSOR_OHM ?= 10000
+LOGIC_RANGE_INIT ?= 0
 $(BUILD)/ctrl/power_tb.vvp: $(CTRL_NETLIST) $(CTRL_HARNESS) tb/vinlog_ctrl_power_tb.sv $(CTRL_INCLUDES)
 	$(CTRL_IVERILOG) -s vinlog_ctrl_power_tb -o $@ $(CTRL_KIT_MODELS) $(filter-out %.svh,$^)
 
 logic-power: $(BUILD)/ctrl/power_tb.vvp
-	vvp -n $< +vcd=$(BUILD)/ctrl/power.vcd +periods=8 > $(BUILD)/ctrl/power_tb.log
+	vvp -n $< +vcd=$(BUILD)/ctrl/power.vcd +periods=8 +sensor_ohm=$(LOGIC_SENSOR_OHM) \
+	  +range_init=$(LOGIC_RANGE_INIT) > $(BUILD)/ctrl/power_tb.log
 	@$(call ctrl_expect_zero,failures,$(BUILD)/ctrl/power_tb.log)
+	@grep -E '^(sensor_ohm|range_init) = ' $(BUILD)/ctrl/power_tb.log
 	python3 syn/logic_power.py --netlist $(CTRL_NETLIST) --liberty $(CTRL_LIBERTY) \
 	  --top vinlog_ctrl --vcd $(BUILD)/ctrl/power.vcd --scope vinlog_ctrl_power_tb/dut \
 	  --clock clk_seq:CLK_SEQ:13020.833 --clock clk_cnt:CLK_CNT:31.25 \

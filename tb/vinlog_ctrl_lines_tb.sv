@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// lines of one sample period at 10 kOhm from index 0, after two settled periods, as
-// "time_ns outputs" rows for the power bench
+// lines of one sample period after two settled periods, as "time_ns outputs" rows for
+// the power bench; 10 kOhm from index 0 unless +sensor_ohm and +range_init say otherwise
 module vinlog_ctrl_lines_tb;
 
   `include "vinlog_ctrl_clocks.svh"
@@ -19,7 +19,13 @@ module vinlog_ctrl_lines_tb;
     if (recording) $display("lines %0.3f %b", $realtime - start, outputs);
 
   initial begin
-    model.resistance = 10.0e3;
+    real sensor_ohm;
+    int range_init;
+    if (!$value$plusargs("sensor_ohm=%f", sensor_ohm)) sensor_ohm = 10.0e3;
+    if (!$value$plusargs("range_init=%d", range_init)) range_init = 0;
+
+    model.resistance = sensor_ohm;
+    RANGE_INIT = 3'(range_init);
     #(2.3 * TICK_NS);
     RST_N = 1'b1;
     @(posedge outputs[0]);
@@ -32,6 +38,8 @@ module vinlog_ctrl_lines_tb;
     recording = 0;
     $display("tick_ns = %0.4f", TICK_NS);
     $display("period_ns = %0.3f", stop - start);
+    $display("sensor_ohm = %0.3f", model.resistance);
+    $display("range_init = %0d", RANGE_INIT);
     $display("model_errors = %0d", model.errors);
     $finish;
   end

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// 10 kOhm from index 0, with the VCD over whole sample periods after calibration
+// VCD over whole sample periods after calibration; 10 kOhm from index 0 unless
+// +sensor_ohm and +range_init say otherwise
 module vinlog_ctrl_power_tb;
 
   `include "vinlog_ctrl_clocks.svh"
@@ -20,13 +21,17 @@ module vinlog_ctrl_power_tb;
   initial begin
     string vcd;
     int periods;
+    real sensor_ohm;
+    int range_init;
     if (!$value$plusargs("vcd=%s", vcd)) vcd = "vinlog_ctrl_power.vcd";
     if (!$value$plusargs("periods=%d", periods)) periods = 8;
+    if (!$value$plusargs("sensor_ohm=%f", sensor_ohm)) sensor_ohm = 10.0e3;
+    if (!$value$plusargs("range_init=%d", range_init)) range_init = 0;
 
     @(negedge CLK_SEQ);
     #(TICK_NS / 8.0);
-    RANGE_INIT = 3'd0;
-    harness.model.resistance = 10.0e3;
+    RANGE_INIT = 3'(range_init);
+    harness.model.resistance = sensor_ohm;
     #(2.0 * TICK_NS);
     RST_N = 1'b1;
     @(posedge outputs[0]);
@@ -40,9 +45,11 @@ module vinlog_ctrl_power_tb;
     $dumpflush;
 
     for (int s = 2; s < 2 + periods; s++)
-      harness.check(harness.index_seen[s] == 0 && harness.valid_seen[s],
-                    $sformatf("sample %0d held at index 0 and valid", s));
+      harness.check(harness.index_seen[s] == range_init && harness.valid_seen[s],
+                    $sformatf("sample %0d held at index %0d and valid", s, range_init));
     harness.flush();
+    $display("sensor_ohm = %0.3f", sensor_ohm);
+    $display("range_init = %0d", range_init);
     $display("dumped_periods = %0d", periods);
     $display("checks = %0d", harness.checks);
     $display("failures = %0d", harness.failures);

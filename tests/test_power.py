@@ -55,7 +55,7 @@ class Window(unittest.TestCase):
     def test_deck_integrates_the_window(self):
         rows = power.read_record(case("power_record.txt"))
         with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"}):
-            text = power.deck(rows, 1.8, 25)
+            text = power.deck(rows, 1.8, 25, 10e3)
         end = power.T0 + 25 * power.TICK
         self.assertIn(f"to={end:.9g}", text)
         self.assertIn(f"from={end + 2 * power.TICK:.9g} to={end + 4 * power.TICK:.9g}", text)
@@ -136,6 +136,84 @@ class Sum(unittest.TestCase):
             power.logic_power("logic_power_uw = nan\n")
         with self.assertRaises(power.PowerError):
             power.logic_power("")
+
+
+class Sensor(unittest.TestCase):
+    def test_default_is_10_kohm(self):
+        self.assertEqual(power.sensor_ohm({}), 10e3)
+        self.assertEqual(power.sensor_ohm({"POWER_SENSOR_OHM": ""}), 10e3)
+
+    def test_variable(self):
+        self.assertEqual(power.sensor_ohm({"POWER_SENSOR_OHM": "5.12e6"}), 5.12e6)
+        self.assertEqual(power.sensor_ohm({"POWER_SENSOR_OHM": "80000"}), 80e3)
+
+    def test_garbled_variable_fails(self):
+        for text in ("80k", "nan", "0", "-20000", "inf"):
+            with self.assertRaises(power.PowerError):
+                power.sensor_ohm({"POWER_SENSOR_OHM": text})
+
+    def test_index_of_each_window(self):
+        for index, ohm in enumerate((20e3, 80e3, 320e3, 1.28e6, 5.12e6)):
+            self.assertEqual(power.range_index(ohm), index)
+        self.assertEqual(power.range_index(10e3), 0)
+        self.assertEqual(power.range_index(40e3), 1)
+        self.assertEqual(power.range_index(9.7e6), 4)
+
+    def test_sensor_outside_every_window_fails(self):
+        for ohm in (8e3, 10e6):
+            with self.assertRaisesRegex(power.PowerError, "no current"):
+                power.range_index(ohm)
+
+    def test_run_states_its_sensor(self):
+        text = "sensor_ohm = 5120000.000\nrange_init = 4\n"
+        power.check_sensor(text, 5.12e6, 4)
+        with self.assertRaisesRegex(power.PowerError, "not 2.56e\\+06"):
+            power.check_sensor(text, 2.56e6, 4)
+        with self.assertRaisesRegex(power.PowerError, "not 3"):
+            power.check_sensor(text, 5.12e6, 3)
+        for broken in ("range_init = 4\n", "sensor_ohm = 5.12M\nrange_init = 4\n"):
+            with self.assertRaisesRegex(power.PowerError, "states no sensor_ohm"):
+                power.check_sensor(broken, 5.12e6, 4)
+
+    def test_deck_takes_the_sensor(self):
+        rows = power.read_record(case("power_record.txt"))
+        with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"}):
+            self.assertIn("\nrsens sp sbot 10000\n", power.deck(rows, 1.8, 25, 10e3))
+            self.assertIn("\nrsens sp sbot 5120000\n", power.deck(rows, 1.8, 25, 5.12e6))
+
+
+class Settled(unittest.TestCase):
+    """The controller's record at 5.12 MOhm from index 4: its calibration conversions
+    follow the main tick at 24, so the last one ends at tick 42 and the window is 44
+    ticks, where index 0 gives 25."""
+
+    def test_known_window_at_index_4(self):
+        rows = power.read_record(case("power_record_c4.txt"))
+        power.check_settled(rows, 4)
+        self.assertEqual(power.active_ticks(rows), 44)
+
+    def test_index_0_record(self):
+        rows = power.read_record(case("power_record.txt"))
+        power.check_settled(rows, 0)
+        with self.assertRaisesRegex(power.PowerError, "not 01111 for index 1"):
+            power.check_settled(rows, 1)
+
+    def test_index_4_record_is_not_index_3(self):
+        rows = power.read_record(case("power_record_c4.txt"))
+        with self.assertRaisesRegex(power.PowerError, "IDAC_EN 00001, not 00011"):
+            power.check_settled(rows, 3)
+
+    def test_stepping_period_fails(self):
+        rows = power.read_record(case("power_record.txt"))
+        bit = power.NAMES.index("STEP")
+        rows[10:12] = [(t, b[:bit] + "1" + b[bit + 1:]) for t, b in rows[10:12]]
+        with self.assertRaisesRegex(power.PowerError, "STEP is asserted"):
+            power.check_settled(rows, 0)
+
+    def test_record_that_never_drives_the_sensor_fails(self):
+        rows = [(0.0, "0" * 31), (1e-6, "0" * 31)]
+        with self.assertRaisesRegex(power.PowerError, "never"):
+            power.check_settled(rows, 0)
 
 
 if __name__ == "__main__":

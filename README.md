@@ -91,6 +91,7 @@ Other targets:
 | `make bench-NAME CORNER=tt` | one bench at one corner (ranging, tracking, logcal, latch_offset, model, model_agree, settle, compliance, gbuf_loop, amp, amp_loop, idac, power) |
 | `make layout`, `make layout-picture` | the latch core's GDS from its Magic Tcl script, with its area; its picture in doc/ |
 | `make -j4 crossings` | each block's bench at the crossings of the ranges, written to doc/crossings.rst (not part of `make test`) |
+| `make power-sweep` | the power bench at tt for five sensors (20 kOhm to 5.12 MOhm), one after another, written to doc/power_sweep.csv (not part of `make test`) |
 | `make ctrl-tb`, `make ctrl-reset` | the controller's testbench and reset test in Icarus |
 | `make logic-power` | the controller's power from its synthesised netlist with simulated activity |
 | `make ctrl-flow` | the controller through the stock OpenROAD flow, timed at the slow and fast corners |
@@ -109,4 +110,4 @@ Other targets:
 | syn/ | synthesis, logic power and flow scripts |
 | signoff/ | the configurations, the project's copy of the locked limits, the open list, and the crossings' corners |
 | tests/ | unit tests of the measurements, their cases, planted faults |
-| doc/ | design reference, design review, design failures, CPU times, crossings, the latch core's layout picture |
+| doc/ | design reference, design review, design failures, CPU times, crossings, power against sensor resistance, the latch core's layout picture |
