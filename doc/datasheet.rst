@@ -136,6 +136,12 @@ Curves
    Recovered resistance against the sensor, from the model with each die's
    untrimmed currents and from the whole-circuit ranging runs.
 
+.. figure:: power.png
+
+   Average power against the sensor at tt, each sensor from the current that
+   keeps it, from the power bench's transistor runs with the logic's own
+   activity (doc/power_sweep.csv).
+
 .. figure:: vinlog_latch_core.png
 
    The drawn latch core, 38,861 um2.

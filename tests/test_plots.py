@@ -33,6 +33,15 @@ class Readers(unittest.TestCase):
         self.assertEqual(len(residues), len(codes))
         self.assertAlmostEqual(min(residues), 5.0, places=6)
 
+    def test_power_sweep_and_its_run(self):
+        rows, commit = plots.power_sweep(os.path.join(BUILD, 'power_sweep.csv'))
+        self.assertEqual(rows, [(20000.0, 7.5), (5120000.0, 8.2)])
+        self.assertEqual(commit, 'abc123')
+
+    def test_power_sweep_without_its_generator_line_fails(self):
+        with self.assertRaises(plots.PlotError):
+            plots.power_sweep(os.path.join(BUILD, 'power_sweep_headless.csv'))
+
     def test_missing_runs_fail(self):
         with self.assertRaises(plots.PlotError):
             plots.model_runs(os.path.join(HERE, 'cases', 'no_such_build'))
