@@ -45,7 +45,8 @@ def corner_of(folder):
 
 
 def agreement(build):
-    """Per corner: (residues, codes) of the transistors and the fitted law's (slope, t5, v5)."""
+    """Per corner: (residues, codes) of the transistors and the fitted law's (slope, code at
+    5 mV, v5), the law moved by the middle of the counter phase that the fit allows."""
     found = {}
     for folder in sorted(glob.glob(os.path.join(build, 'spec', 'model_agree', '*'))):
         path = os.path.join(folder, 'run.log')
@@ -59,8 +60,9 @@ def agreement(build):
         v5 = sum(c[3] for c in five) / len(five)
         forty = [c for c in fitted if c[0] == model_agree.CAL40][0]
         slope = (t5 - forty[2]) / math.log(forty[3] / v5)
+        offset = sum(model_agree.phase(fitted)) / 2
         found[corner_of(folder)] = ([c[3] / 27.5 * 1e3 for c in conversions], [c[1] for c in conversions],
-                                   (slope, t5, v5))
+                                   (slope, t5 + offset, v5))
     if not found:
         raise PlotError('no model_agree run')
     return found
@@ -137,6 +139,8 @@ def plot_all(build, label, out):
         axes.plot(grid, [t5 - slope * math.log(r / (v5 / 27.5 * 1e3)) for r in grid], '-',
                   color=COLOURS.get(corner), alpha=0.6, label=f'{corner}, model fitted at 5 and 40 mV')
     axes.set_xscale('log')
+    axes.set_xticks([5, 8, 10, 14, 20, 30, 40], labels=['5', '8', '10', '14', '20', '30', '40'])
+    axes.set_xticks([], minor=True)
     axes.set_xlabel('residue (mV)')
     axes.set_ylabel('counter code')
     axes.legend(fontsize=6)
@@ -157,10 +161,11 @@ def plot_all(build, label, out):
         shown.add(corner)
     for corner, sensor, vout, _ in transistors:
         axes.plot(sensor, vout, 'x', color=COLOURS.get(corner), markersize=8)
-    axes.axhspan(0.4, 1.2, color='0.9', zorder=0)
+    axes.axhspan(0.4, 1.2, color='0.92', zorder=0)
+    axes.set_ylim(0.3, 1.3)
     axes.set_xscale('log')
     axes.set_xlabel('sensor (ohm)')
-    axes.set_ylabel('VOUT (V); x: transistors')
+    axes.set_ylabel('VOUT (V)')
     right.set_ylabel('sub-range code (grey)')
     axes.legend(fontsize=6, loc='lower right')
     finish(figure, axes, 'vout_range.png', f'model at 1.62 V, every die; crosses: whole-circuit ranging runs; {label}')
