@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, 'benches'))
 import decision  # noqa: E402
 from model import law, sweep  # noqa: E402
 
-DECKS = ('decision', 'idac_ratio', 'latch_noise')
+DECKS = ('decision', 'idac', 'latch_noise')
 CURRENT_NAMES = ('25u6', '6u4', '1u6', '0u4', '0u1')
 
 # ngspice has no periodic noise analysis: the noise frozen on the latch nodes when
@@ -135,7 +135,7 @@ def main():
     try:
         texts = {name: simulate(folder, name, header, netlist) for name in DECKS}
         latch = figures(texts['decision'], decision.NEEDED + ('supply_v',), 'decision')
-        idac = figures(texts['idac_ratio'], tuple(f'err_{name}_pct' for name in CURRENT_NAMES), 'idac_ratio')
+        idac = figures(texts['idac'], tuple(f'err_{name}_pct' for name in CURRENT_NAMES), 'idac')
         noise = figures(texts['latch_noise'], ('node_noise_uv',), 'latch_noise')
         lines = report(latch, idac, noise)
     except (ModelError, decision.BenchError, OSError) as error:

@@ -1,4 +1,4 @@
-vinlog idac: excitation currents against the bench bias, one tick after turn-on
+vinlog idac: settled excitation currents against the bench bias
 .include $ROOT/benches/bench_lines.spice
 .include $ROOT/benches/schedule.spice
 
@@ -40,17 +40,17 @@ xlo ota ota_n vdd 0 bench_low
 .control
 set num_threads=1
 save i(vsp) i(vib)
-tran 0.2u 280u
+* the currents are read settled, late in each turn-on, so the step can be long
+tran 1u 260u
 let isp = i(vsp)
 meas tran ibias avg i(vib) from=20u to=28u
 let ib = -ibias
 
-* one tick after each turn-on
-meas tran i0u1 avg isp from=42.5u to=43.02u
-meas tran i0u4 avg isp from=92.5u to=93.02u
-meas tran i1u6 avg isp from=142.5u to=143.02u
-meas tran i6u4 avg isp from=192.5u to=193.02u
-meas tran i25u6 avg isp from=242.5u to=243.02u
+meas tran i0u1 avg isp from=46u to=54u
+meas tran i0u4 avg isp from=96u to=104u
+meas tran i1u6 avg isp from=146u to=154u
+meas tran i6u4 avg isp from=196u to=204u
+meas tran i25u6 avg isp from=246u to=254u
 let err_0u1_pct = (i0u1/ib - 1)*100
 let err_0u4_pct = (i0u4/(4*ib) - 1)*100
 let err_1u6_pct = (i1u6/(16*ib) - 1)*100

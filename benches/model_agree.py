@@ -2,7 +2,8 @@
 """The model's count law against the transistors' counter codes.
 
 The law is fitted on the 5 and 40 mV start-up conversions alone and predicts the
-codes of the 40 mV-path conversions whose VCAL gives residues between the two.
+codes of the other 40 mV-path conversions, whose VCAL gives residues between the
+two, and of the first sample.
 The counter's phase is known only as far as the fitted conversions bound it, so
 a prediction is the codes that the law's time gives over that interval.
 """
@@ -13,7 +14,7 @@ import re
 import sys
 
 CONVERSION = re.compile(r'^vinlog_conversion kind=(\d+) count=(\d+) time_ns=(\d+)$')
-RESOLVE = re.compile(r'^conversion (\d+) resolve_ns (\S+) vcal_v (\S+)$')
+RESOLVE = re.compile(r'^conversion (\d+) resolve_ns (\S+) vcal_v (\S+) drop_v (\S+)$')
 SAMPLE, CAL5, CAL40 = 1, 2, 3
 UNITS = 8
 COUNT_FULL = 511
@@ -35,7 +36,8 @@ def positive(name, text):
 
 
 def read_log(text):
-    """Calibration conversions in order, as (kind, code, resolve time in counts, drop equivalent)."""
+    """Conversions in order, as (kind, code, resolve time in counts, drop or drop equivalent).
+    A calibration's drop equivalent is VCAL on one unit or on all eight; a sample's is its drop."""
     codes, resolves = [], {}
     for line in text.splitlines():
         line = line.strip()
@@ -51,28 +53,32 @@ def read_log(text):
             match = RESOLVE.match(line)
             if not match:
                 raise AgreeError(f'cannot read {line!r}')
-            resolves[int(match.group(1))] = (positive('resolve_ns', match.group(2)),
-                                             positive('vcal_v', match.group(3)))
+            resolves[int(match.group(1))] = match.group(2, 3, 4)
     if not codes:
         raise AgreeError('no conversion in the log')
     if sorted(resolves) != list(range(1, len(codes) + 1)):
         raise AgreeError(f'{len(codes)} conversions but resolve times for {sorted(resolves)}')
     result = []
     for k, (kind, code) in enumerate(codes):
+        resolve_ns, vcal, drop = resolves[k + 1]
+        time = positive('resolve_ns', resolve_ns) / COUNT_NS
         if kind == SAMPLE:
-            continue
-        resolve_ns, vcal = resolves[k + 1]
-        result.append((kind, code, resolve_ns / COUNT_NS, vcal / UNITS if kind == CAL5 else vcal))
+            result.append((kind, code, time, positive('drop_v', drop)))
+        else:
+            vcal = positive('vcal_v', vcal)
+            result.append((kind, code, time, vcal / UNITS if kind == CAL5 else vcal))
     return result
 
 
 def split(conversions):
-    """The fit conversions (start-up 5 mV ones and the first 40 mV one) and the rest."""
+    """The fit conversions (start-up 5 mV ones and the first 40 mV one) and the compared
+    ones (the other 40 mV-path conversions and the samples)."""
     cal5 = [c for c in conversions if c[0] == CAL5]
     cal40 = [c for c in conversions if c[0] == CAL40]
+    samples = [c for c in conversions if c[0] == SAMPLE]
     if len(cal5) < 4 or len(cal40) < 2:
         raise AgreeError(f'{len(cal5)} 5 mV and {len(cal40)} 40 mV conversions, too few')
-    return cal5[:4] + cal40[:1], cal40[1:]
+    return cal5[:4] + cal40[:1], cal40[1:] + samples
 
 
 def phase(fitted):

@@ -1,4 +1,4 @@
-vinlog model_agree: counts of eight residues through the controller's calibration path
+vinlog model_agree: counts of calibration residues and a sample through the controller
 .include $ROOT/spice/vinlog_ctrl_xspice.spice
 .include $ROOT/benches/schedule.spice
 * outputs follow their clock edge by 100 ns, so that d_cosim can hand them over
@@ -6,7 +6,7 @@ vinlog model_agree: counts of eight residues through the controller's calibratio
 .model vinlog_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/vinlog_ctrl_cosim.vvp"] delay=100n
 
 .param trst=5u
-.param tstop={56*tick}
+.param tstop={39*tick}
 .csparam tick={tick}
 .csparam tstop={tstop}
 .csparam half={vdd/2}
@@ -18,16 +18,14 @@ ibias ibp 0 100n
 ribias ibp 0 10g
 rib ibp ib 100
 cib ib 0 2p
-* VCAL through the start-up calibration and the first background pair. The first
-* conversion's track tick starts 2.5 ticks in; each change falls in the hold tick
-* of the conversion before the one that it serves. The 40 mV conversions after the
-* first see 0.225, 0.388 and 0.580 V (8.18, 14.1 and 21.1 mV of residue), and the
-* background one 0.976 V (35.5 mV)
+* VCAL through the start-up calibration. The first conversion's track tick
+* starts 2.5 ticks in; each change falls in the hold tick of the conversion
+* before the one that it serves. The 40 mV conversions after the first see
+* 0.225, 0.580 and 0.976 V (8.18, 21.1 and 35.5 mV of residue)
 .param ramp=1u
 vcal vcalp 0 pwl(0 1.1 {13*tick} 1.1 {13*tick+ramp} 0.225 {17*tick} 0.225 {17*tick+ramp} 1.1
-+ {21*tick} 1.1 {21*tick+ramp} 0.388 {25*tick} 0.388 {25*tick+ramp} 1.1
-+ {29*tick} 1.1 {29*tick+ramp} 0.580 {33*tick} 0.580 {33*tick+ramp} 1.1
-+ {50*tick} 1.1 {50*tick+ramp} 0.976 {54*tick} 0.976 {54*tick+ramp} 1.1)
++ {21*tick} 1.1 {21*tick+ramp} 0.580 {25*tick} 0.580 {25*tick+ramp} 1.1
++ {29*tick} 1.1 {29*tick+ramp} 0.976 {33*tick} 0.976 {33*tick+ramp} 1.1)
 rcal vcalp vcal 50
 ccal vcal 0 2p
 vclk clkp 0 pulse(0 {vdd} {tick/2} 2n 2n {tick/2-2n} {tick})
@@ -46,7 +44,8 @@ acnt cntctl clk_cnt cnt_osc
 .model cnt_osc d_osc cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-10 fall_delay=1e-10
 
-* the sample at c = 2 sees a 0.388 V drop behind the sensor's impedance
+* the first sample, at c = 2, sees a 0.388 V drop (14.1 mV) behind the sensor's
+* impedance
 vdrop dropp 0 0.388
 rsens dropp sp 240k
 csens sp 0 2p
@@ -100,21 +99,23 @@ xresolve vdd 0 idet det_en det_en_n outl outr done vinlog_resolve
 .option klu reltol=1e-4 gmin=1e-15
 .control
 set num_threads=1
-save v(vcal) v(lat_sn0) v(done)
+save v(vcal) v(sp) v(sn) v(lat_sn0) v(done)
 tran 1u $&tstop
 
-* each conversion's transfer, DONE, and VCAL in its hold tick, in the order the
-* controller reports them
+* each conversion's transfer, DONE, and VCAL and the drop while it tracks, in the
+* order the controller reports them
+let drop = v(sp) - v(sn)
 let k = 1
-repeat 11
-  unlet t_xfer t_done t_hold resolve_ns vcal_v
+repeat 9
+  unlet t_xfer t_done t_track resolve_ns vcal_v drop_v
   meas tran t_xfer when v(lat_sn0)=$&half rise=$&k
   let from = t_xfer
   meas tran t_done when v(done)=$&half rise=1 from=$&from
-  let t_hold = t_xfer - 1.5*tick
-  meas tran vcal_v find v(vcal) at=$&t_hold
+  let t_track = t_xfer - 1.5*tick
+  meas tran vcal_v find v(vcal) at=$&t_track
+  meas tran drop_v find drop at=$&t_track
   let resolve_ns = (t_done - t_xfer)*1e9
-  echo "conversion $&k resolve_ns $&resolve_ns vcal_v $&vcal_v"
+  echo "conversion $&k resolve_ns $&resolve_ns vcal_v $&vcal_v drop_v $&drop_v"
   let k = k + 1
 end
 rusage

@@ -633,7 +633,7 @@ Deck               What the model takes from it
 =================  ==========================================================
 decision.sp        resolve times of a 5 mV and a 40 mV calibration and of the
                    drops at the four thresholds, in the controller's schedule
-idac_ratio.sp      each settled current against IBIAS, untrimmed
+idac.sp            each settled current against IBIAS, untrimmed
 latch_noise.sp     differential noise of OUTL and OUTR in auto-zero (.noise)
 =================  ==========================================================
 

@@ -1,8 +1,10 @@
+import io
 import math
 import os
 import re
 import sys
 import unittest
+from contextlib import redirect_stderr
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -260,7 +262,8 @@ class Bench(unittest.TestCase):
     def test_missing_environment_fails(self):
         saved = os.environ.pop('SIGNOFF_DIR', None)
         try:
-            self.assertEqual(error_model.main(), 1)
+            with redirect_stderr(io.StringIO()):
+                self.assertEqual(error_model.main(), 1)
         finally:
             if saved is not None:
                 os.environ['SIGNOFF_DIR'] = saved
