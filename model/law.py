@@ -197,8 +197,9 @@ class Die:
     count40: float
     noise: float
     currents: tuple
+    phases: int = 32
 
-    def p_wrong(self, resistance, index, phases=32):
+    def p_wrong(self, resistance, index):
         """Probability of a wrong sub-range for one sample, start-up and running calibration,
         averaged over a uniform CLK_CNT phase."""
         drop = self.currents[index] * resistance
@@ -207,10 +208,10 @@ class Die:
         worst = 0.0
         for kind in ('startup', 'running'):
             total = 0.0
-            for phase in (np.arange(phases) + 0.5) / phases:
+            for phase in (np.arange(self.phases) + 0.5) / self.phases:
                 first, weights = count_pmf(mean, sigma, phase)
                 total += self._p_wrong_at(drop, index, first, weights, self.calibration(phase, kind))
-            worst = max(worst, total / phases)
+            worst = max(worst, total / self.phases)
         return worst
 
     def calibration(self, phase, kind):

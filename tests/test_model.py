@@ -22,11 +22,12 @@ def ideal_law(slope=45.0, count5=164.0, offset=0.0):
     return law.Law(intercept, slope, offset)
 
 
+# eight phases keep the sweeps short; the bench averages over 32
 def die(law_=None, count5=164.0, count40=None, noise=QUIET, currents=law.CURRENTS):
     law_ = law_ or ideal_law()
     if count40 is None:
         count40 = float(law_.count(law.VCAL))
-    return law.Die(law_, count5, count40, noise, tuple(currents))
+    return law.Die(law_, count5, count40, noise, tuple(currents), phases=8)
 
 
 class CountLaw(unittest.TestCase):

@@ -66,7 +66,8 @@ reason and which CI prints after every run. Besides it: ngspice 45 with XSPICE
 d_cosim, xschem, Magic (the latch core's layout, and with netgen and KLayout
 its DRC, LVS and extraction through signoff), Icarus Verilog, Yosys, OpenSTA and
 OpenROAD with its flow scripts, the sky130A kit under PDK_ROOT (sky130_fd_pr and
-sky130_fd_sc_hd), GNU make and Python 3 with NumPy 2.4.6 (and Matplotlib 3.11.2 for the datasheet's curves).
+sky130_fd_sc_hd), GNU make and Python 3 with NumPy 2.4.6, and Matplotlib 3.11.2
+for the datasheet's curves (requirements-doc.txt, which CI does not need).
 
 ## Running
 
