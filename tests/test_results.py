@@ -14,7 +14,8 @@ CASES = os.path.join(HERE, 'cases', 'results')
 def table():
     rows, benches = results.read_rows(os.path.join(ROOT, 'signoff', 'vinlog.toml'))
     values = results.read_values(os.path.join(CASES, 'values.csv'))
-    return {line[0]: line for line in results.characteristics(values, rows, benches)}, rows
+    status = results.read_status(os.path.join(CASES, 'table.md'))
+    return {line[0]: line for line in results.characteristics(values, rows, benches, status)}, rows
 
 
 class Worst(unittest.TestCase):
@@ -44,7 +45,21 @@ class Tables(unittest.TestCase):
     def test_samples_and_supply_fold_into_their_corner(self):
         lines, rows = table()
         self.assertEqual(lines[rows['p_wrong']['about']][2], '3e-18')
-        self.assertEqual(lines[rows['p_wrong']['about']][-1], 'model')
+        self.assertEqual(lines[rows['p_wrong']['about']][-2], 'model')
+
+    def test_a_statistic_folds_into_its_corner(self):
+        lines, rows = table()
+        self.assertEqual(lines[rows['latch_offset']['about']][3], '0.0195')
+
+    def test_status_as_signoff_states_it(self):
+        lines, rows = table()
+        self.assertEqual(lines[rows['power']['about']][-1], 'met on the schematic')
+
+    def test_a_row_without_status_fails(self):
+        rows, benches = results.read_rows(os.path.join(ROOT, 'signoff', 'vinlog.toml'))
+        values = results.read_values(os.path.join(CASES, 'values.csv'))
+        with self.assertRaises(results.ResultsError):
+            results.characteristics(values, rows, benches, {})
 
     def test_absent_corner_is_blank(self):
         lines, rows = table()
@@ -75,6 +90,10 @@ class BadInput(unittest.TestCase):
 
     def test_verdict_is_read(self):
         self.assertEqual(results.verdict_of(os.path.join(CASES, 'report.json')), 'SIGNOFF OPEN')
+
+    def test_a_bare_verdict_is_named(self):
+        path = os.path.join(CASES, 'report_bare.json')
+        self.assertEqual(results.verdict_of(path), 'SIGNOFF PASS')
 
     def test_missing_report_fails(self):
         with self.assertRaises(results.ResultsError):
