@@ -218,12 +218,12 @@ C {lab_pin.sym} -220 500 0 0 {name=l139 lab=tail}
 C {lab_pin.sym} -180 530 0 1 {name=l140 lab=VSS}
 C {lab_pin.sym} -180 500 0 1 {name=l141 lab=VSS}
 T {idle tail 100 nA, always on to hold azn at its stored level (gated, GBUF_PRE kicked IBIAS by 48 mV)} -140 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MBB L=1.25 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MBB L=1.25 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l142 lab=bb}
 C {lab_pin.sym} -20 500 0 0 {name=l143 lab=tail}
 C {lab_pin.sym} 20 530 0 1 {name=l144 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l145 lab=VSS}
-T {boost tail about 19 uA, to restore the larger unit gate line within a tick} 60 490 0 0 0.2 0.2 {}
+T {boost tail about 38 uA, so the loop (about 200 kHz) restores the larger unit gate line within a tick} 60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MBS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 590 0 1 {name=l146 lab=bt}
 C {lab_pin.sym} -20 620 0 0 {name=l147 lab=GBUF_PRE}
