@@ -22,27 +22,12 @@ C {opin.sym} -900 -180 0 0 {name=p15 lab=ILAT}
 C {opin.sym} -900 -150 0 0 {name=p16 lab=IDET}
 C {opin.sym} -900 -120 0 0 {name=p17 lab=IOTA}
 T {reference, 100 nA out of IBIAS} -200 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -600 0 0 {name=MR1 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 -570 0 1 {name=l18 lab=mr1_s1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -600 0 0 {name=MR1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 -570 0 1 {name=l18 lab=r1}
 C {lab_pin.sym} -220 -600 0 0 {name=l19 lab=IBIAS}
 C {lab_pin.sym} -180 -630 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} -180 -600 0 1 {name=l21 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -330 -600 0 0 {name=MR1_1 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -310 -570 0 1 {name=l196 lab=mr1_s2}
-C {lab_pin.sym} -350 -600 0 0 {name=l197 lab=IBIAS}
-C {lab_pin.sym} -310 -630 0 1 {name=l198 lab=mr1_s1}
-C {lab_pin.sym} -310 -600 0 1 {name=l199 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -600 0 0 {name=MR1_2 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -440 -570 0 1 {name=l200 lab=mr1_s3}
-C {lab_pin.sym} -480 -600 0 0 {name=l201 lab=IBIAS}
-C {lab_pin.sym} -440 -630 0 1 {name=l202 lab=mr1_s2}
-C {lab_pin.sym} -440 -600 0 1 {name=l203 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -590 -600 0 0 {name=MR1_3 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -570 -570 0 1 {name=l204 lab=r1}
-C {lab_pin.sym} -610 -600 0 0 {name=l205 lab=IBIAS}
-C {lab_pin.sym} -570 -630 0 1 {name=l206 lab=mr1_s3}
-C {lab_pin.sym} -570 -600 0 1 {name=l207 lab=VDD}
-T {exactly a unit: four in series with bodies on VDD, as in every unit} -140 -610 0 0 0.2 0.2 {}
+T {exactly a unit; series-stacked references ran 4 to 16% high} -140 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -480 0 0 {name=MRC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -450 0 1 {name=l22 lab=IBIAS}
 C {lab_pin.sym} -220 -480 0 0 {name=l23 lab=IBIAS}
@@ -50,27 +35,12 @@ C {lab_pin.sym} -180 -510 0 1 {name=l24 lab=r1}
 C {lab_pin.sym} -180 -480 0 1 {name=l25 lab=VDD}
 T {as the unit cascode, so the reference sits at the units Vsd} -140 -490 0 0 0.2 0.2 {}
 T {VCM and NMOS reference, 100 nA} 500 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=MV1 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 -570 0 1 {name=l26 lab=mv1_s1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=MV1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 -570 0 1 {name=l26 lab=v1}
 C {lab_pin.sym} 480 -600 0 0 {name=l27 lab=IBIAS}
 C {lab_pin.sym} 520 -630 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 520 -600 0 1 {name=l29 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 -600 0 0 {name=MV1_1 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 390 -570 0 1 {name=l208 lab=mv1_s2}
-C {lab_pin.sym} 350 -600 0 0 {name=l209 lab=IBIAS}
-C {lab_pin.sym} 390 -630 0 1 {name=l210 lab=mv1_s1}
-C {lab_pin.sym} 390 -600 0 1 {name=l211 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -600 0 0 {name=MV1_2 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 260 -570 0 1 {name=l212 lab=mv1_s3}
-C {lab_pin.sym} 220 -600 0 0 {name=l213 lab=IBIAS}
-C {lab_pin.sym} 260 -630 0 1 {name=l214 lab=mv1_s2}
-C {lab_pin.sym} 260 -600 0 1 {name=l215 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 110 -600 0 0 {name=MV1_3 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 130 -570 0 1 {name=l216 lab=v1}
-C {lab_pin.sym} 90 -600 0 0 {name=l217 lab=IBIAS}
-C {lab_pin.sym} 130 -630 0 1 {name=l218 lab=mv1_s3}
-C {lab_pin.sym} 130 -600 0 1 {name=l219 lab=VDD}
-T {unit copy, four in series as the unit} 560 -610 0 0 0.2 0.2 {}
+T {unit copy} 560 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -480 0 0 {name=MV2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -450 0 1 {name=l30 lab=VCM}
 C {lab_pin.sym} 480 -480 0 0 {name=l31 lab=IBIAS}
@@ -218,12 +188,12 @@ C {lab_pin.sym} -220 500 0 0 {name=l139 lab=tail}
 C {lab_pin.sym} -180 530 0 1 {name=l140 lab=VSS}
 C {lab_pin.sym} -180 500 0 1 {name=l141 lab=VSS}
 T {idle tail 100 nA, always on to hold azn at its stored level (gated, GBUF_PRE kicked IBIAS by 48 mV)} -140 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MBB L=1.25 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MBB L=1.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l142 lab=bb}
 C {lab_pin.sym} -20 500 0 0 {name=l143 lab=tail}
 C {lab_pin.sym} 20 530 0 1 {name=l144 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l145 lab=VSS}
-T {boost tail about 38 uA, so the loop (about 200 kHz) restores the larger unit gate line within a tick} 60 490 0 0 0.2 0.2 {}
+T {boost tail about 3 uA} 60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MBS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 590 0 1 {name=l146 lab=bt}
 C {lab_pin.sym} -20 620 0 0 {name=l147 lab=GBUF_PRE}
@@ -280,27 +250,12 @@ C {lab_pin.sym} 1400 270 0 0 {name=l180 lab=VCM}
 C {lab_pin.sym} 1400 330 0 0 {name=l181 lab=VSS}
 T {wire estimate, VCM to the amplifier} 1440 290 0 0 0.2 0.2 {}
 T {buffer tail bias, 100 nA} -700 150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 250 0 0 {name=MT1 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -680 280 0 1 {name=l182 lab=mt1_s1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 250 0 0 {name=MT1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -680 280 0 1 {name=l182 lab=tail1}
 C {lab_pin.sym} -720 250 0 0 {name=l183 lab=IBIAS}
 C {lab_pin.sym} -680 220 0 1 {name=l184 lab=VDD}
 C {lab_pin.sym} -680 250 0 1 {name=l185 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -830 250 0 0 {name=MT1_1 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -810 280 0 1 {name=l220 lab=mt1_s2}
-C {lab_pin.sym} -850 250 0 0 {name=l221 lab=IBIAS}
-C {lab_pin.sym} -810 220 0 1 {name=l222 lab=mt1_s1}
-C {lab_pin.sym} -810 250 0 1 {name=l223 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 250 0 0 {name=MT1_2 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -940 280 0 1 {name=l224 lab=mt1_s3}
-C {lab_pin.sym} -980 250 0 0 {name=l225 lab=IBIAS}
-C {lab_pin.sym} -940 220 0 1 {name=l226 lab=mt1_s2}
-C {lab_pin.sym} -940 250 0 1 {name=l227 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1090 250 0 0 {name=MT1_3 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -1070 280 0 1 {name=l228 lab=tail1}
-C {lab_pin.sym} -1110 250 0 0 {name=l229 lab=IBIAS}
-C {lab_pin.sym} -1070 220 0 1 {name=l230 lab=mt1_s3}
-C {lab_pin.sym} -1070 250 0 1 {name=l231 lab=VDD}
-T {unit copy, four in series as the unit} -640 240 0 0 0.2 0.2 {}
+T {unit copy} -640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 370 0 0 {name=MT2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 400 0 1 {name=l186 lab=tail}
 C {lab_pin.sym} -720 370 0 0 {name=l187 lab=IBIAS}
