@@ -21,9 +21,8 @@ Change and reason
   In weak inversion gm grows with the tail current, so doubling the boost
   doubles the loop bandwidth (gbuf_loop: 213 kHz at tt and 187 kHz at fast,
   against 92 and 82 kHz in attempt 2), and the dip has decayed well before the
-  tick. The gate line
-  at 0.59 V at the slow corner still leaves the tail its headroom there
-  (120 kHz).
+  tick. With the gate line at 0.59 V at the slow corner, the tail still has its
+  headroom there (120 kHz).
 
 Result (3 sigma about the mean, 30 samples, tt; limit 2%)
   ==========  ======  =========  ==========  ======
