@@ -331,3 +331,18 @@ model read a wrong-sub-range probability of 1 for those dies. The deck now
 keeps ngspice's default gmin, with which every die converges; on a die that
 converged before, the times moved by less than 0.1 ns. The model bench now
 refuses a block run that starts from a transient operating point.
+
+Mirror matching against gate-line settling
+------------------------------------------
+
+The untrimmed currents spread by 4.3% (25.6 uA) to 6.2% (0.1 uA) at 3 sigma,
+against the 2% stretch rows, because each unit mirror device and the reference
+are single pfet_01v8_lvt devices of L = 20 um, the longest that the kit's
+models take. Stacking four 2 x 20 um devices in series in every unit and in the
+reference brought the spread to 1.07% to 1.85%, but the unit gate line grew to
+several times its capacitance. At turn-on the line then dipped by up to
+100 mV, and the 10 kOhm drop one tick later read 0.076% high at the fast corner
+against the 0.05% of idac_turn_on. Doubling the buffer's boost tail to 38 uA
+settled the line within the tick, and raised the average power at tt from
+7.48 to 11.35 uW, above the 10 uW row. The design keeps the single device. The
+three attempts are recorded in runs/idac_mismatch.

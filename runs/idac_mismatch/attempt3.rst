@@ -56,18 +56,19 @@ IDAC of the idac bench; base 8d84905 in brackets)
   with every group on was already the case at the start: as SENSE_P rises the
   common-gate switches leave saturation and show the 192-unit drain node.
 
-Power (``signoff sim signoff/vinlog.toml power --corner tt -j 2``, not a row of
-the brief): 11.35 uW against the 10 uW row, from 7.48 uW at 8d84905. The
+Power (``signoff sim signoff/vinlog.toml power --corner tt -j 2``, run for this
+attempt alone): 11.35 uW against the 10 uW row, from 7.48 uW at 8d84905. The
 active charge per sample rose from 2287 to 4082 pC, most of it the 35 uA of
 extra boost current while GBUF_PRE and GBUF_EN are high.
 
 Verdict
-  It meets the five stretch rows and every row that the brief names, at tt,
-  slow and fast. But it breaks the power row, which was met at the start, so
+  It meets the five stretch rows and the IDAC's other rows (idac_turn_on,
+  sensor_settle, idac_compliance, idle_leakage, gbuf_pm) at tt, slow and fast. But it breaks the power row, which was met at the start, so
   it was not adopted. The schematics went back to 8d84905. Holding the boost
   only over the turn-on tick, or a smaller boost with charge cancellation on
   the gate line (a capacitor from each group's enable to VB: 65 to 80 fF a
-  unit cut the dip from 86 mV to 11 mV or less in a nominal idac run at tt), would be a further attempt.
+  unit cut the dip from 86 mV to 11 mV or less in a nominal idac run at tt),
+  would be a further attempt.
   With the line held, the same runs showed that the four-device stack itself
   still read -0.45% one tick after turn-on. The stack's settling time grows with
   the square of its length, so cancellation alone is not enough.
