@@ -13,26 +13,12 @@ import os
 import re
 import sys
 
-CONVERSION = re.compile(r'^vinlog_conversion kind=(\d+) count=(\d+) time_ns=(\d+)$')
+from logcal import CAL5, CAL40, CONVERSION, COUNT_FULL, COUNT_NS, SAMPLE, LogcalError
+from logcal import number
+
 RESOLVE = re.compile(r'^conversion (\d+) resolve_ns (\S+) vcal_v (\S+) drop_v (\S+)$')
-SAMPLE, CAL5, CAL40 = 1, 2, 3
 UNITS = 8
-COUNT_FULL = 511
-COUNT_NS = 31.25
 
-
-class AgreeError(Exception):
-    pass
-
-
-def positive(name, text):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise AgreeError(f'{name} is not a number: {text!r}') from error
-    if not math.isfinite(value) or value <= 0:
-        raise AgreeError(f'{name} out of range: {text}')
-    return value
 
 
 def read_log(text):
@@ -44,28 +30,28 @@ def read_log(text):
         if line.startswith('vinlog_conversion'):
             match = CONVERSION.match(line)
             if not match:
-                raise AgreeError(f'cannot read {line!r}')
+                raise LogcalError(f'cannot read {line!r}')
             kind, code = int(match.group(1)), int(match.group(2))
             if kind not in (SAMPLE, CAL5, CAL40) or code > COUNT_FULL:
-                raise AgreeError(f'impossible conversion {line!r}')
+                raise LogcalError(f'impossible conversion {line!r}')
             codes.append((kind, code))
         elif line.startswith('conversion '):
             match = RESOLVE.match(line)
             if not match:
-                raise AgreeError(f'cannot read {line!r}')
+                raise LogcalError(f'cannot read {line!r}')
             resolves[int(match.group(1))] = match.group(2, 3, 4)
     if not codes:
-        raise AgreeError('no conversion in the log')
+        raise LogcalError('no conversion in the log')
     if sorted(resolves) != list(range(1, len(codes) + 1)):
-        raise AgreeError(f'{len(codes)} conversions but resolve times for {sorted(resolves)}')
+        raise LogcalError(f'{len(codes)} conversions but resolve times for {sorted(resolves)}')
     result = []
     for k, (kind, code) in enumerate(codes):
         resolve_ns, vcal, drop = resolves[k + 1]
-        time = positive('resolve_ns', resolve_ns) / COUNT_NS
+        time = number('resolve_ns', resolve_ns) / COUNT_NS
         if kind == SAMPLE:
-            result.append((kind, code, time, positive('drop_v', drop)))
+            result.append((kind, code, time, number('drop_v', drop)))
         else:
-            vcal = positive('vcal_v', vcal)
+            vcal = number('vcal_v', vcal)
             result.append((kind, code, time, vcal / UNITS if kind == CAL5 else vcal))
     return result
 
@@ -77,7 +63,7 @@ def split(conversions):
     cal40 = [c for c in conversions if c[0] == CAL40]
     samples = [c for c in conversions if c[0] == SAMPLE]
     if len(cal5) < 4 or len(cal40) < 2:
-        raise AgreeError(f'{len(cal5)} 5 mV and {len(cal40)} 40 mV conversions, too few')
+        raise LogcalError(f'{len(cal5)} 5 mV and {len(cal40)} 40 mV conversions, too few')
     return cal5[:4] + cal40[:1], cal40[1:] + samples
 
 
@@ -127,7 +113,7 @@ def figures(text):
     t5 = sum(t for _, _, t, _ in five) / len(five)
     t40 = forty[0][2]
     if not t5 > t40:
-        raise AgreeError('the 5 mV conversions resolved no later than the 40 mV one')
+        raise LogcalError('the 5 mV conversions resolved no later than the 40 mV one')
     slope = (t5 - t40) / math.log(v40 / v5)
     offsets = phase(fitted)
 
@@ -154,7 +140,7 @@ def main():
     try:
         with open(path) as handle:
             result = figures(handle.read())
-    except AgreeError as error:
+    except LogcalError as error:
         print(f'model_agree: {error}', file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -204,7 +204,7 @@ def main(argv):
         return 2
     try:
         plot_all(argv[1], argv[2], os.path.join(ROOT, 'doc'))
-    except (PlotError, model_agree.AgreeError, OSError) as error:
+    except (PlotError, model_agree.LogcalError, OSError) as error:
         print(f'plots: {error}', file=sys.stderr)
         return 1
     return 0

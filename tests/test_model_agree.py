@@ -86,7 +86,7 @@ class BadInput(unittest.TestCase):
             self.assertEqual(figures('model_agree_saturated.log'), {'c5_code': 511})
 
     def test_empty_log_fails(self):
-        with self.assertRaises(model_agree.AgreeError):
+        with self.assertRaises(model_agree.LogcalError):
             model_agree.figures('')
 
 
