@@ -144,4 +144,4 @@ Curves
 
 .. figure:: vinlog_latch_core.png
 
-   The drawn latch core, 38,861 um2.
+   The drawn latch core, as Magic draws it from its Tcl script.
