@@ -144,4 +144,5 @@ Curves
 
 .. figure:: vinlog_latch_core.png
 
-   The drawn latch core, as Magic draws it from its Tcl script.
+   The drawn latch core, from the GDS that its Magic Tcl script writes
+   (make layout-picture).
