@@ -14,9 +14,11 @@ import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, 'benches'))
 
 import model_agree  # noqa: E402
+from model.law import ATTENUATION  # noqa: E402
 
 CORNERS = ('tt', 'slow', 'fast')
 COLOURS = {'tt': 'tab:blue', 'slow': 'tab:green', 'fast': 'tab:red'}
@@ -61,7 +63,7 @@ def agreement(build):
         forty = [c for c in fitted if c[0] == model_agree.CAL40][0]
         slope = (t5 - forty[2]) / math.log(forty[3] / v5)
         offset = sum(model_agree.phase(fitted)) / 2
-        found[corner_of(folder)] = ([c[3] / 27.5 * 1e3 for c in conversions], [c[1] for c in conversions],
+        found[corner_of(folder)] = ([c[3] / ATTENUATION * 1e3 for c in conversions], [c[1] for c in conversions],
                                    (slope, t5 + offset, v5))
     if not found:
         raise PlotError('no model_agree run')
@@ -136,7 +138,7 @@ def plot_all(build, label, out):
     for corner, (residues, codes, (slope, t5, v5)) in sorted(agreement(build).items()):
         axes.plot(residues, codes, 'o', color=COLOURS.get(corner), label=f'{corner}, transistors')
         grid = [5 * 8 ** (k / 40) for k in range(41)]
-        axes.plot(grid, [t5 - slope * math.log(r / (v5 / 27.5 * 1e3)) for r in grid], '-',
+        axes.plot(grid, [t5 - slope * math.log(r / (v5 / ATTENUATION * 1e3)) for r in grid], '-',
                   color=COLOURS.get(corner), alpha=0.6, label=f'{corner}, model fitted at 5 and 40 mV')
     axes.set_xscale('log')
     axes.set_xticks([5, 8, 10, 14, 20, 30, 40], labels=['5', '8', '10', '14', '20', '30', '40'])
