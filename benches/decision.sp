@@ -1,9 +1,10 @@
 vinlog decision: where the four decision residues land against their thresholds
 
-* the bias cell comes first in every block deck of the model, so that it takes
-* the same mismatch draws in each
+* the bias cell, latch core and detector come first in every deck of the model,
+* in this order, so that they take the same mismatch draws in each
 .include $ROOT/benches/bench_lines.spice
 .include $ROOT/benches/schedule.spice
+.include $ROOT/spice/vinlog_scamp.spice
 vsupply vdd 0 {vdd}
 ibias ibp 0 100n
 ribias ibp 0 10g
@@ -11,28 +12,43 @@ cpin ibp 0 2p
 rpin ibp ib 100
 xbias vdd 0 ib vb vcm pre gbuf gbuf_n lat_en lat_en_n det_en det_en_n ota ota_n ilat idet iota
 + vinlog_bias
+* the IDAC's 256 unit gates on VB, as a capacitor because its 512 devices would
+* triple the run time; the drop comes from the source above
+cvb vb 0 55p
+xcore vdd 0 ilat sense_p sense_n vcal lat_en lat_en_n lat_az lat_az_n lat_st lat_st_n
++ lat_sp lat_sp_n lat_sc0 lat_sc0_n lat_sc7 lat_sc7_n lat_sn0 lat_sn0_n lat_sn7 lat_sn7_n outl outr
++ vinlog_latch_core
+xresolve vdd 0 idet det_en det_en_n outl outr done vinlog_resolve
+xload done 0 0 vdd vdd done_n sky130_fd_sc_hd__buf_1
+xamp vdd 0 iota vcm sense_p sense_n vout ota ota_n amp_xv amp_xv_n amp_xo amp_xo_n
++ amp_sp amp_sp_n amp_sn amp_sn_n amp_cf2 amp_cf1 amp_cf0 amp_cf2_n amp_cf1_n amp_cf0_n
++ vinlog_scamp
+cvout vout 0 5p
 
 .param f_up=213 f_gain1=538 f_gain2=709 f_down=994
-.param edge=2n transfer=50n gap={tick} grid=0.1u
+.param edge=2n transfer=50n grid=0.1u
 .param s2=2u s3={s2+4*tick}
-+ s4={s3+4*tick+gap} s5={s4+4*tick+gap} s6={s5+4*tick+gap} s7={s6+4*tick+gap}
++ s4={s3+5*tick} s5={s4+7*tick} s6={s5+7*tick} s7={s6+7*tick}
 .csparam tick={tick} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} half={vdd/2}
 .option klu reltol=1e-5
 
 * one conversion of four ticks (L = 2): a sample of the sensor drop, or a
 * calibration with unit 0 (cal0) or every unit (cal7) on VCAL and the rest on
 * SENSE_N (hold7); the transfer follows LAT_AZ by the two CLK_CNT edges of the
-* controller's window. Each conversion's sources sit in series with those of the
-* one before, so the instances add up to one waveform per line.
+* controller's window. A sample also drives the gate-line buffer, the OTA and
+* the amplifier's switches as one at c = 0 to 2 that steps: GBUF_PRE a tick
+* ahead, the OTA on at A-1 and parked at M f. Each conversion's sources sit in
+* series with those of the one before, so the instances add up to one waveform
+* per line; AMP_XV and AMP_XO rest high, so theirs subtract.
 .subckt conversion en_i en_o az_i az_o st_i st_o sp_i sp_o sc0_i sc0_o sc7_i sc7_o sn0_i sn0_o
-+ sn7_i sn7_o det_i det_o drop_i drop_o start=0 sample=0 drop=0 cal0=0 cal7=0 hold7=0
-.param xfer={start+3*tick+transfer}
++ sn7_i sn7_o det_i det_o drop_i drop_o pre_i pre_o gbuf_i gbuf_o ota_i ota_o xv_i xv_o
++ xo_i xo_o asp_i asp_o start=0 sample=0 drop=0 cal0=0 cal7=0 hold7=0
+.param xfer={start+3*tick+transfer} on={sample*vdd}
 ven en_o en_i pwl(0 0 {start} 0 {start+edge} {vdd} {start+4*tick} {vdd} {start+4*tick+edge} 0)
 vaz az_o az_i pwl(0 0 {start} 0 {start+edge} {vdd} {start+3*tick} {vdd} {start+3*tick+edge} 0)
 vst st_o st_i pwl(0 0 {start} 0 {start+edge} {vdd} {start+2*tick} {vdd} {start+2*tick+edge} 0
 + {xfer} 0 {xfer+edge} {vdd} {start+4*tick} {vdd} {start+4*tick+edge} 0)
-vsp sp_o sp_i pwl(0 0 {start} 0 {start+edge} {sample*vdd} {start+2.5*tick} {sample*vdd}
-+ {start+2.5*tick+edge} 0)
+vsp sp_o sp_i pwl(0 0 {start} 0 {start+edge} {on} {start+2.5*tick} {on} {start+2.5*tick+edge} 0)
 vsc0 sc0_o sc0_i pwl(0 0 {start} 0 {start+edge} {cal0*vdd} {start+2.5*tick} {cal0*vdd}
 + {start+2.5*tick+edge} 0)
 vsc7 sc7_o sc7_i pwl(0 0 {start} 0 {start+edge} {cal7*vdd} {start+2.5*tick} {cal7*vdd}
@@ -42,6 +58,16 @@ vsn7 sn7_o sn7_i pwl(0 0 {start} 0 {start+edge} {hold7*vdd} {start+2.5*tick} {ho
 + {start+2.5*tick+edge} 0 {xfer} 0 {xfer+edge} {vdd} {start+4*tick} {vdd} {start+4*tick+edge} 0)
 vdet det_o det_i pwl(0 0 {start+3*tick} 0 {start+3*tick+edge} {vdd} {start+4*tick} {vdd}
 + {start+4*tick+edge} 0)
+vpre pre_o pre_i pwl(0 0 {start-sample*tick} 0 {start-sample*tick+edge} {on} {start+4*tick} {on}
++ {start+4*tick+edge} 0)
+vgbuf gbuf_o gbuf_i pwl(0 0 {start} 0 {start+edge} {on} {start+4*tick} {on} {start+4*tick+edge} 0)
+vota ota_o ota_i pwl(0 0 {start+tick} 0 {start+tick+edge} {on} {start+5.5*tick} {on}
++ {start+5.5*tick+edge} 0)
+vxv xv_o xv_i pwl(0 0 {start+tick} 0 {start+tick+edge} {-on} {start+5.5*tick} {-on}
++ {start+5.5*tick+edge} 0)
+vxo xo_o xo_i pwl(0 0 {start+2*tick} 0 {start+2*tick+edge} {-on} {start+5*tick} {-on}
++ {start+5*tick+edge} 0)
+vasp asp_o asp_i pwl(0 0 {start} 0 {start+edge} {on} {start+2.5*tick} {on} {start+2.5*tick+edge} 0)
 * corners every 0.1 us for 7 us after the transfer: ngspice stops at each, so the
 * step stays short while the latch regenerates and is free elsewhere
 vgrid grid 0 pwl(0 0 {xfer+0*grid} 0 {xfer+1*grid} 1 {xfer+2*grid} 0 {xfer+3*grid} 1
@@ -67,15 +93,20 @@ vdrop drop_o drop_i pwl(0 0 {start} 0 {start+200n} {drop} {start+2.5*tick} {drop
 * a 5 mV and a 40 mV calibration as the controller alternates them, then the drops
 * of the four thresholds (fractions f_* of 1024 of the log span from 5 to 40 mV of
 * residue, 40 mV being VCAL through every unit), each after idle
-xcal5 0 c1 0 c2 0 c3 0 c4 0 c5 0 c6 0 c7 0 c8 0 c9 0 c10 conversion start={s2} cal0=1 hold7=1
-xcal40 c1 d1 c2 d2 c3 d3 c4 d4 c5 d5 c6 d6 c7 d7 c8 d8 c9 d9 c10 d10 conversion start={s3} cal0=1 cal7=1
-xup d1 e1 d2 e2 d3 e3 d4 e4 d5 e5 d6 e6 d7 e7 d8 e8 d9 e9 d10 e10 conversion start={s4} sample=1
-+ drop={1.1*exp(log(8)*f_up/1024)/8}
-xgain1 e1 f1 e2 f2 e3 f3 e4 f4 e5 f5 e6 f6 e7 f7 e8 f8 e9 f9 e10 f10 conversion start={s5} sample=1
-+ drop={1.1*exp(log(8)*f_gain1/1024)/8}
-xgain2 f1 g1 f2 g2 f3 g3 f4 g4 f5 g5 f6 g6 f7 g7 f8 g8 f9 g9 f10 g10 conversion start={s6} sample=1
-+ drop={1.1*exp(log(8)*f_gain2/1024)/8}
+vxv_rest c11 0 {vdd}
+vxo_rest c13 0 {vdd}
+xcal5 0 c1 0 c2 0 c3 0 c4 0 c5 0 c6 0 c7 0 c8 0 c9 0 c10 0 d11 0 d12 0 d13 c11 d14 c13 d15 0 d16
++ conversion start={s2} cal0=1 hold7=1
+xcal40 c1 d1 c2 d2 c3 d3 c4 d4 c5 d5 c6 d6 c7 d7 c8 d8 c9 d9 c10 d10 d11 e11 d12 e12 d13 e13 d14 e14
++ d15 e15 d16 e16 conversion start={s3} cal0=1 cal7=1
+xup d1 e1 d2 e2 d3 e3 d4 e4 d5 e5 d6 e6 d7 e7 d8 e8 d9 e9 d10 e10 e11 f11 e12 f12 e13 f13 e14 f14
++ e15 f15 e16 f16 conversion start={s4} sample=1 drop={1.1*exp(log(8)*f_up/1024)/8}
+xgain1 e1 f1 e2 f2 e3 f3 e4 f4 e5 f5 e6 f6 e7 f7 e8 f8 e9 f9 e10 f10 f11 g11 f12 g12 f13 g13 f14 g14
++ f15 g15 f16 g16 conversion start={s5} sample=1 drop={1.1*exp(log(8)*f_gain1/1024)/8}
+xgain2 f1 g1 f2 g2 f3 g3 f4 g4 f5 g5 f6 g6 f7 g7 f8 g8 f9 g9 f10 g10 g11 h11 g12 h12 g13 h13 g14 h14
++ g15 h15 g16 h16 conversion start={s6} sample=1 drop={1.1*exp(log(8)*f_gain2/1024)/8}
 xdown g1 en_s g2 az_s g3 st_s g4 sp_s g5 sc0_s g6 sc7_s g7 sn0_s g8 sn7_s g9 det_s g10 drop_s
++ h11 pre_s h12 gbuf_s h13 ota_s h14 xv_s h15 xo_s h16 asp_s
 + conversion start={s7} sample=1 drop={1.1*exp(log(8)*f_down/1024)/8}
 
 * control lines through kit cells
@@ -88,6 +119,12 @@ rsc7 sc7_s sc7_in 1k
 rsn0 sn0_s sn0_in 1k
 rsn7 sn7_s sn7_in 1k
 rdet det_s det_in 1k
+rpre pre_s pre_in 1k
+rgbuf gbuf_s gbuf_in 1k
+rota ota_s ota_in 1k
+rxv xv_s xv_in 1k
+rxo xo_s xo_in 1k
+rasp asp_s asp_in 1k
 xen en_in lat_en lat_en_n vdd 0 bench_line
 xaz az_in lat_az lat_az_n vdd 0 bench_line
 xst st_in lat_st lat_st_n vdd 0 bench_line
@@ -97,9 +134,16 @@ xsc7 sc7_in lat_sc7 lat_sc7_n vdd 0 bench_line
 xsn0 sn0_in lat_sn0 lat_sn0_n vdd 0 bench_line
 xsn7 sn7_in lat_sn7 lat_sn7_n vdd 0 bench_line
 xdet det_in det_en det_en_n vdd 0 bench_line
-xpre pre pre_n vdd 0 bench_low
-xgbuf gbuf gbuf_n vdd 0 bench_low
-xota ota ota_n vdd 0 bench_low
+xpre pre_in pre pre_unused vdd 0 bench_line
+xgbuf gbuf_in gbuf gbuf_n vdd 0 bench_line
+xota ota_in ota ota_n vdd 0 bench_line
+xxv xv_in amp_xv amp_xv_n vdd 0 bench_line
+xxo xo_in amp_xo amp_xo_n vdd 0 bench_line
+xasp asp_in amp_sp amp_sp_n vdd 0 bench_line
+xasn amp_sn amp_sn_n vdd 0 bench_low
+xcf2 amp_cf2 amp_cf2_n vdd 0 bench_low
+xcf1 amp_cf1 amp_cf1_n vdd 0 bench_low
+xcf0 amp_cf0 amp_cf0_n vdd 0 bench_low
 
 * calibration reference and sensor behind their impedances
 vcal_source vcal_source 0 1.1
@@ -110,14 +154,6 @@ csense_p sense_p 0 2p
 vsense_n sense_n_source 0 0
 rsense_n sense_n_source sense_n 10
 
-* the idle IDAC's 256 unit gates on VB, as a capacitor because the IDAC stays
-* off here and its 512 devices would triple the run time
-cvb vb 0 55p
-xcore vdd 0 ilat sense_p sense_n vcal lat_en lat_en_n lat_az lat_az_n lat_st lat_st_n
-+ lat_sp lat_sp_n lat_sc0 lat_sc0_n lat_sc7 lat_sc7_n lat_sn0 lat_sn0_n lat_sn7 lat_sn7_n outl outr
-+ vinlog_latch_core
-xresolve vdd 0 idet det_en det_en_n outl outr done vinlog_resolve
-xload done 0 0 vdd vdd done_n sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1

@@ -17,10 +17,7 @@ from model import law, sweep  # noqa: E402
 DECKS = ('decision', 'idac', 'latch_noise')
 CURRENT_NAMES = ('25u6', '6u4', '1u6', '0u4', '0u1')
 
-# ngspice has no periodic noise analysis: the noise frozen on the latch nodes when
-# auto-zero opens is taken from .noise, and the regeneration is assumed to add as
-# much again
-REGENERATION = math.sqrt(2)
+NOISE_NAMES = ('gate_noise_uv', 'node_noise_uv')
 
 FIGURE = re.compile(r'^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$')
 
@@ -37,10 +34,10 @@ def block_deck(name, header, netlist):
 
 
 def simulate(folder, name, header, netlist):
-    path = os.path.join(folder, f'model_{name}.sp')
+    path = os.path.join(folder, f'{name}.sp')
     with open(path, 'w') as handle:
         handle.write(block_deck(name, header, netlist))
-    log = os.path.join(folder, f'model_{name}.log')
+    log = os.path.join(folder, f'{name}.log')
     with open(log, 'w') as handle:
         result = subprocess.run(['ngspice', '-b', path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
@@ -79,22 +76,35 @@ def figures(text, names, source):
     return found
 
 
-def die_from(latch, idac, noise):
-    """The die's law, calibration counts, drop-referred noise and currents."""
+def decided_noise_uv(noise):
+    """Residue-referred noise of the decision: the gates' difference frozen as auto-zero
+    opens, and the latch nodes' noise for what regeneration adds, in quadrature.
+    ngspice has no periodic noise analysis, so both come from .noise."""
+    for name in NOISE_NAMES:
+        if noise[name] <= 0:
+            raise ModelError(f'latch noise {name} is not positive')
+    return math.hypot(noise['gate_noise_uv'], noise['node_noise_uv'])
+
+
+def latch_law(latch):
+    """The sample-path law fitted on the four threshold drops, and the calibration
+    counts, from the decision deck's resolve times."""
     drops = [law.threshold_drop(name) for name in law.FRACTIONS]
     counts = [latch[f't_{name}_ns'] / decision.COUNT_NS for name in law.FRACTIONS]
     try:
         fitted = law.fit_law(drops, counts)
     except ValueError as error:
         raise ModelError(f'count law: {error}') from error
-    if noise['node_noise_uv'] <= 0:
-        raise ModelError('latch noise is not positive')
+    return fitted, latch['t_cal5_ns'] / decision.COUNT_NS, latch['t_cal40_ns'] / decision.COUNT_NS, drops, counts
+
+
+def die_from(latch, idac, noise):
+    """The die's law, calibration counts, drop-referred noise and currents."""
+    fitted, count5, count40, drops, counts = latch_law(latch)
     currents = tuple(current * (1 + idac[f'err_{name}_pct'] / 100)
                      for current, name in zip(law.CURRENTS, CURRENT_NAMES))
-    return law.Die(law=fitted,
-                   count5=latch['t_cal5_ns'] / decision.COUNT_NS,
-                   count40=latch['t_cal40_ns'] / decision.COUNT_NS,
-                   noise=noise['node_noise_uv'] * 1e-6 * REGENERATION * law.ATTENUATION,
+    return law.Die(law=fitted, count5=count5, count40=count40,
+                   noise=decided_noise_uv(noise) * 1e-6 * law.ATTENUATION,
                    currents=currents), drops, counts
 
 
@@ -102,16 +112,23 @@ def report(latch, idac, noise):
     die, drops, counts = die_from(latch, idac, noise)
     residual = max(abs(float(die.law.count(drop)) - count) for drop, count in zip(drops, counts))
     p_wrong, worst_sensor, worst_index = sweep.p_wrong(die)
-    lines = [
-        f'p_wrong = {p_wrong:.4g}',
-        f'p_wrong_sensor_ohm = {worst_sensor:.6g}',
-        f'p_wrong_current_index = {worst_index}',
+    p_edges, edge_drop, edge_index = sweep.p_wrong_edges(die)
+    lines = [f'p_wrong = {p_wrong:.4g}']
+    if worst_sensor is not None:
+        lines += [f'p_wrong_sensor_ohm = {worst_sensor:.6g}', f'p_wrong_current_index = {worst_index}']
+    lines.append(f'p_wrong_edges = {p_edges:.4g}')
+    if edge_drop is not None:
+        lines += [f'p_wrong_edges_drop_v = {edge_drop:.5g}', f'p_wrong_edges_current_index = {edge_index}']
+    lines += [
+        f'noise_margin = {sweep.noise_margin(die):.4g}',
         f'supply_v = {latch["supply_v"]:.4f}',
         f'tau_ns = {die.law.slope * decision.COUNT_NS:.5g}',
         f'counts_per_efold = {die.law.slope:.5g}',
         f'law_offset_mv = {die.law.offset * 1e3:.5g}',
         f'law_residual_counts = {residual:.4g}',
-        f'noise_uv = {noise["node_noise_uv"] * REGENERATION:.4g}',
+        f'gate_noise_uv = {noise["gate_noise_uv"]:.4g}',
+        f'node_noise_uv = {noise["node_noise_uv"]:.4g}',
+        f'noise_uv = {decided_noise_uv(noise):.4g}',
         f'c5_count = {die.count5:.5g}',
         f'c40_count = {die.count40:.5g}',
     ]
@@ -136,7 +153,7 @@ def main():
         texts = {name: simulate(folder, name, header, netlist) for name in DECKS}
         latch = figures(texts['decision'], decision.NEEDED + ('supply_v',), 'decision')
         idac = figures(texts['idac'], tuple(f'err_{name}_pct' for name in CURRENT_NAMES), 'idac')
-        noise = figures(texts['latch_noise'], ('node_noise_uv',), 'latch_noise')
+        noise = figures(texts['latch_noise'], NOISE_NAMES, 'latch_noise')
         lines = report(latch, idac, noise)
     except (ModelError, decision.BenchError, OSError) as error:
         print(f'model: {error}', file=sys.stderr)

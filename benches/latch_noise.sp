@@ -1,4 +1,4 @@
-vinlog latch noise: differential noise of the latch nodes in auto-zero
+vinlog latch noise: the latch's gate and output noise as auto-zero opens
 
 .include $ROOT/benches/bench_lines.spice
 vsupply vdd 0 {vdd}
@@ -9,13 +9,18 @@ rpin ibp ib 100
 xbias vdd 0 ib vb vcm pre gbuf gbuf_n lat_en lat_en_n det_en det_en_n ota ota_n ilat idet iota
 + vinlog_bias
 cvb vb 0 55p
+xcore vdd 0 ilat sense_p sense_n vcal lat_en lat_en_n lat_az lat_az_n lat_st lat_st_n
++ lat_sp lat_sp_n lat_sc0 lat_sc0_n lat_sc7 lat_sc7_n lat_sn0 lat_sn0_n lat_sn7 lat_sn7_n outl outr
++ vinlog_latch_core
+xresolve vdd 0 idet det_en det_en_n outl outr done vinlog_resolve
+xload done 0 0 vdd vdd done_n sky130_fd_sc_hd__buf_1
 
-* a sample's track phase: latch enabled and shorted, C_S on SENSE_P
+* the tick before the transfer: latch enabled and shorted, C_S released
 vhigh high 0 {vdd}
 xen high lat_en lat_en_n vdd 0 bench_line
 xaz high lat_az lat_az_n vdd 0 bench_line
-xst high lat_st lat_st_n vdd 0 bench_line
-xsp high lat_sp lat_sp_n vdd 0 bench_line
+xst lat_st lat_st_n vdd 0 bench_low
+xsp lat_sp lat_sp_n vdd 0 bench_low
 xsc0 lat_sc0 lat_sc0_n vdd 0 bench_low
 xsc7 lat_sc7 lat_sc7_n vdd 0 bench_low
 xsn0 lat_sn0 lat_sn0_n vdd 0 bench_low
@@ -34,17 +39,19 @@ vcal_source vcal_source 0 1.1
 rcal vcal_source vcal 50
 ccal vcal 0 2p
 
-xcore vdd 0 ilat sense_p sense_n vcal lat_en lat_en_n lat_az lat_az_n lat_st lat_st_n
-+ lat_sp lat_sp_n lat_sc0 lat_sc0_n lat_sc7 lat_sc7_n lat_sn0 lat_sn0_n lat_sn7 lat_sn7_n outl outr
-+ vinlog_latch_core
-xresolve vdd 0 idet det_en det_en_n outl outr done vinlog_resolve
-xload done 0 0 vdd vdd done_n sky130_fd_sc_hd__buf_1
 
-* KLU breaks .noise, so the default solver runs here
+* When LAT_AZ falls, CCL and CCR keep the gates' noise against the far latch
+* node, and the latch regenerates from GATER - GATEL. The output nodes' noise in
+* this state stands for the noise added during regeneration. KLU breaks .noise,
+* so the default solver runs here.
 .control
 set num_threads=1
-noise v(outl,outr) vdrop dec 20 10k 10g
+noise v(xcore.gatel,xcore.gater) vdrop dec 20 1k 100g
 setplot noise2
+let gate_noise_uv = onoise_total*1e6
+print gate_noise_uv
+noise v(outl,outr) vdrop dec 20 1k 100g
+setplot noise4
 let node_noise_uv = onoise_total*1e6
 print node_noise_uv
 rusage

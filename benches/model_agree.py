@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """The model's count law against the transistors' counter codes.
 
-The law is fitted on the 5 and 40 mV start-up conversions alone and predicts the
-codes of the other 40 mV-path conversions, whose VCAL gives residues between the
-two, and of the first sample.
-The counter's phase is known only as far as the fitted conversions bound it, so
-a prediction is the codes that the law's time gives over that interval.
+The model's latch deck runs at this corner and supply, and its law is fitted as
+the model fits it. The whole circuit then calibrates through the controller, and
+the law predicts the code of every conversion between 5 and 40 mV of residue,
+with the counter's phase taken from the start-up 5 and 40 mV conversions.
 """
 
 import math
@@ -13,12 +12,16 @@ import os
 import re
 import sys
 
-from logcal import CAL5, CAL40, CONVERSION, COUNT_FULL, COUNT_NS, SAMPLE, LogcalError
-from logcal import number
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, 'benches'))
+
+import decision  # noqa: E402
+import error_model  # noqa: E402
+from logcal import CAL5, CAL40, CONVERSION, COUNT_FULL, COUNT_NS, SAMPLE, LogcalError, number  # noqa: E402
+from model import law  # noqa: E402
 
 RESOLVE = re.compile(r'^conversion (\d+) resolve_ns (\S+) vcal_v (\S+) drop_v (\S+)$')
-UNITS = 8
-
 
 
 def read_log(text):
@@ -52,13 +55,13 @@ def read_log(text):
             result.append((kind, code, time, number('drop_v', drop)))
         else:
             vcal = number('vcal_v', vcal)
-            result.append((kind, code, time, vcal / UNITS if kind == CAL5 else vcal))
+            result.append((kind, code, time, vcal / law.UNITS if kind == CAL5 else vcal))
     return result
 
 
 def split(conversions):
-    """The fit conversions (start-up 5 mV ones and the first 40 mV one) and the compared
-    ones (the other 40 mV-path conversions and the samples)."""
+    """The phase conversions (start-up 5 mV ones and the first 40 mV one) and the
+    compared ones (the other 40 mV-path conversions and the samples)."""
     cal5 = [c for c in conversions if c[0] == CAL5]
     cal40 = [c for c in conversions if c[0] == CAL40]
     samples = [c for c in conversions if c[0] == SAMPLE]
@@ -67,31 +70,27 @@ def split(conversions):
     return cal5[:4] + cal40[:1], cal40[1:] + samples
 
 
-def phase(fitted):
-    """The interval of offsets u with code = floor(time + u) on every fitted conversion,
-    or their mean give or take nothing if no single u fits them all."""
-    low = max(code - time for _, code, time, _ in fitted)
-    high = min(code - time + 1 for _, code, time, _ in fitted)
+def phase(pairs):
+    """The interval of offsets u with code = floor(count + u) for every (code, model
+    count) pair, or their mean give or take nothing if no single u fits them all."""
+    low = max(code - count for code, count in pairs)
+    high = min(code - count + 1 for code, count in pairs)
     if low < high:
         return low, high
-    middle = sum(code - time for _, code, time, _ in fitted) / len(fitted) + 0.5
+    middle = sum(code - count for code, count in pairs) / len(pairs) + 0.5
     return middle, middle
 
 
-def codes(time, offsets):
-    """The codes that a time gives over an interval of offsets."""
+def codes(count, offsets):
+    """The codes that a model count gives over an interval of offsets."""
     low, high = offsets
-    return math.floor(time + low), max(math.floor(time + low), math.ceil(time + high) - 1)
+    return math.floor(count + low), max(math.floor(count + low), math.ceil(count + high) - 1)
 
 
 def miss(code, predicted):
-    """How far a code lies outside the predicted codes, signed as prediction minus code."""
+    """How far a code lies outside the predicted codes."""
     low, high = predicted
-    if code < low:
-        return low - code
-    if code > high:
-        return high - code
-    return 0
+    return max(low - code, code - high, 0)
 
 
 def worst(values):
@@ -99,48 +98,52 @@ def worst(values):
     return max(values, key=abs)
 
 
-def figures(text):
-    """The figures, or the 5 mV code alone when a fitted conversion never resolved
-    in its window, so that its resolve time means nothing and no law can be fitted."""
-    fitted, compared = split(read_log(text))
-    five = [c for c in fitted if c[0] == CAL5]
-    forty = [c for c in fitted if c[0] == CAL40]
-    if COUNT_FULL in [code for _, code, _, _ in fitted]:
-        print('model_agree: a calibration count saturated, so no law is fitted', file=sys.stderr)
+def figures(latch, text):
+    """The figures, or the 5 mV code alone when a start-up conversion never resolved
+    in its window, so that its code means nothing and no phase can be found."""
+    fitted_law, count5, count40, _, _ = error_model.latch_law(latch)
+    anchors, compared = split(read_log(text))
+    five = [c for c in anchors if c[0] == CAL5]
+    if COUNT_FULL in [code for _, code, _, _ in anchors]:
+        print('model_agree: a calibration count saturated, so no phase is found', file=sys.stderr)
         return {'c5_code': max(code for _, code, _, _ in five)}
-    v5 = sum(v for *_, v in five) / len(five)
-    v40 = forty[0][3]
     t5 = sum(t for _, _, t, _ in five) / len(five)
-    t40 = forty[0][2]
+    t40 = anchors[-1][2]
     if not t5 > t40:
         raise LogcalError('the 5 mV conversions resolved no later than the 40 mV one')
-    slope = (t5 - t40) / math.log(v40 / v5)
-    offsets = phase(fitted)
 
-    result = {'counts_per_efold': slope, 'c5_code': max(code for _, code, _, _ in five)}
-    diffs, errors = [], []
+    # the model counts the calibrations as its deck does, and everything else by its law
+    model = [(code, count5 if kind == CAL5 else count40) for kind, code, _, _ in anchors]
+    offsets = phase(model)
+    deck = ((t5 - count5) + (t40 - count40)) / 2
+
+    result = {'counts_per_efold': (t5 - t40) / math.log(anchors[-1][3] / five[0][3]),
+              'c5_code': max(code for _, code, _, _ in five), 'deck_offset_counts': deck}
+    misses, errors = [], []
     for _, code, time, drop in compared:
-        model_time = t5 - slope * math.log(drop / v5)
-        predicted = codes(model_time, offsets)
-        residue = f'{drop / 27.5 * 1e3:.1f}'.replace('.', 'mv')
+        count = float(fitted_law.count(drop))
+        residue = f'{drop / law.ATTENUATION * 1e3:.1f}'.replace('.', 'mv')
         result[f'code_{residue}'] = code
-        result[f'model_{residue}'] = math.floor(model_time + sum(offsets) / 2)
-        diffs.append(miss(code, predicted))
-        errors.append(model_time - time)
-    result['count_diff'] = worst(diffs)
+        result[f'model_{residue}'] = math.floor(count + sum(offsets) / 2)
+        misses.append(miss(code, codes(count, offsets)))
+        errors.append(time - deck - count)
+    result['count_diff'] = max(misses)
     result['law_err_counts'] = worst(errors)
     return result
 
 
 def main():
-    path = os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'run.log')
-    if not os.path.isfile(path):
-        print(f'model_agree: missing {path}', file=sys.stderr)
+    try:
+        folder = os.environ['SIGNOFF_DIR']
+        header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
+    except KeyError as error:
+        print(f'model_agree: {error.args[0]} is not set', file=sys.stderr)
         return 1
     try:
-        with open(path) as handle:
-            result = figures(handle.read())
-    except LogcalError as error:
+        latch_text = error_model.simulate(folder, 'decision', header, netlist)
+        latch = error_model.figures(latch_text, decision.NEEDED + ('supply_v',), 'decision')
+        result = figures(latch, error_model.simulate(folder, 'model_agree', header, netlist))
+    except (error_model.ModelError, LogcalError, OSError) as error:
         print(f'model_agree: {error}', file=sys.stderr)
         return 1
     for name, value in result.items():

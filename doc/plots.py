@@ -8,7 +8,6 @@ folders hold each run's log; LABEL names the run in every caption.
 """
 
 import glob
-import math
 import os
 import re
 import sys
@@ -17,6 +16,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, 'benches'))
 
+import decision  # noqa: E402
+import error_model  # noqa: E402
 import model_agree  # noqa: E402
 from model.law import ATTENUATION  # noqa: E402
 
@@ -47,24 +48,25 @@ def corner_of(folder):
 
 
 def agreement(build):
-    """Per corner: (residues, codes) of the transistors and the fitted law's (slope, code at
-    5 mV, v5), the law moved by the middle of the counter phase that the fit allows."""
+    """Per corner: (residues, codes) of the transistors, and the model's law with the
+    middle of the counter phase that the 5 and 40 mV conversions allow."""
     found = {}
     for folder in sorted(glob.glob(os.path.join(build, 'spec', 'model_agree', '*'))):
-        path = os.path.join(folder, 'run.log')
-        if not os.path.isfile(path):
+        whole, latch = (os.path.join(folder, name) for name in ('model_agree.log', 'decision.log'))
+        if not os.path.isfile(whole):
             continue
-        with open(path) as handle:
+        if not os.path.isfile(latch):
+            raise PlotError(f'missing {latch}')
+        with open(whole) as handle:
             conversions = model_agree.read_log(handle.read())
-        fitted, _ = model_agree.split(conversions)
-        five = [c for c in fitted if c[0] == model_agree.CAL5]
-        t5 = sum(c[2] for c in five) / len(five)
-        v5 = sum(c[3] for c in five) / len(five)
-        forty = [c for c in fitted if c[0] == model_agree.CAL40][0]
-        slope = (t5 - forty[2]) / math.log(forty[3] / v5)
-        offset = sum(model_agree.phase(fitted)) / 2
+        with open(latch) as handle:
+            times = error_model.figures(handle.read(), decision.NEEDED + ('supply_v',), latch)
+        fitted, count5, count40, _, _ = error_model.latch_law(times)
+        anchors, _ = model_agree.split(conversions)
+        pairs = [(code, count5 if kind == model_agree.CAL5 else count40) for kind, code, _, _ in anchors]
+        offset = sum(model_agree.phase(pairs)) / 2
         found[corner_of(folder)] = ([c[3] / ATTENUATION * 1e3 for c in conversions], [c[1] for c in conversions],
-                                   (slope, t5 + offset, v5))
+                                   (fitted, offset))
     if not found:
         raise PlotError('no model_agree run')
     return found
@@ -135,11 +137,11 @@ def plot_all(build, label, out):
         pyplot.close(figure)
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.4))
-    for corner, (residues, codes, (slope, t5, v5)) in sorted(agreement(build).items()):
+    for corner, (residues, codes, (fitted, offset)) in sorted(agreement(build).items()):
         axes.plot(residues, codes, 'o', color=COLOURS.get(corner), label=f'{corner}, transistors')
         grid = [5 * 8 ** (k / 40) for k in range(41)]
-        axes.plot(grid, [t5 - slope * math.log(r / (v5 / ATTENUATION * 1e3)) for r in grid], '-',
-                  color=COLOURS.get(corner), alpha=0.6, label=f'{corner}, model fitted at 5 and 40 mV')
+        axes.plot(grid, [float(fitted.count(r * ATTENUATION / 1e3)) + offset for r in grid], '-',
+                  color=COLOURS.get(corner), alpha=0.6, label=f'{corner}, model law')
     axes.set_xscale('log')
     axes.set_xticks([5, 8, 10, 14, 20, 30, 40], labels=['5', '8', '10', '14', '20', '30', '40'])
     axes.set_xticks([], minor=True)

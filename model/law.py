@@ -6,7 +6,7 @@ or VCAL. Counts are CLK_CNT periods from the residue transfer to DONE.
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -166,14 +166,35 @@ def decide(count, thresholds, index):
 
 
 def is_wrong(drop, step, gain):
-    """A wrong sub-range: stays outside the window, steps from inside the keep band,
-    or marks valid an output outside its range."""
-    if step == 0 and not WINDOW[0] <= drop <= WINDOW[1]:
-        return True
-    if step != 0 and KEEP[0] <= drop <= KEEP[1]:
+    """A wrong sub-range: stays outside the window, steps up from the keep band or
+    above it, steps down from the keep band or below it, or marks valid an output
+    outside its range."""
+    if step < 0:
+        return drop >= KEEP[0]
+    if step > 0:
+        return drop <= KEEP[1]
+    if not WINDOW[0] <= drop <= WINDOW[1]:
         return True
     vout = GAINS[gain] * drop
-    return step == 0 and not OUTPUT[0] <= vout * (1 - AMP_ERROR) <= vout * (1 + AMP_ERROR) <= OUTPUT[1]
+    return not OUTPUT[0] <= vout * (1 - AMP_ERROR) <= vout * (1 + AMP_ERROR) <= OUTPUT[1]
+
+
+def wrong_codes(drop, index, counts, limits):
+    """For each count of an array, whether the decision it gives is wrong; limits
+    holds arrays of the four thresholds, one value for each calibration state."""
+    scaled = 4 * counts[None, :]
+    up = (scaled > limits['up'][:, None]) & (index != 0)
+    down = ~up & (scaled < limits['down'][:, None]) & (index < 4)
+    gain = np.where(scaled > limits['gain1'][:, None], 0, np.where(scaled > limits['gain2'][:, None], 1, 2))
+    keep = ~up & ~down
+    wrong = (up & (drop >= KEEP[0])) | (down & (drop <= KEEP[1]))
+    if not WINDOW[0] <= drop <= WINDOW[1]:
+        return wrong | keep
+    for value, factor in enumerate(GAINS):
+        vout = factor * drop
+        if not OUTPUT[0] <= vout * (1 - AMP_ERROR) <= vout * (1 + AMP_ERROR) <= OUTPUT[1]:
+            wrong |= keep & (gain == value)
+    return wrong
 
 
 def adc_reading(vout):
@@ -191,33 +212,40 @@ def recovered(resistance, current, index, gain):
 
 @dataclass
 class Die:
-    """One die at one corner: its sample-path law, calibration counts, noise and currents."""
+    """One die at one corner: its sample-path law, calibration counts, drop-referred
+    noise and currents."""
     law: Law
     count5: float
     count40: float
     noise: float
     currents: tuple
     phases: int = 32
+    floor: float = 1e-15
 
     def p_wrong(self, resistance, index):
-        """Probability of a wrong sub-range for one sample, start-up and running calibration,
-        averaged over a uniform CLK_CNT phase."""
-        drop = self.currents[index] * resistance
+        """Probability of a wrong sub-range for one sample of a sensor."""
+        return self.p_wrong_drop(self.currents[index] * resistance, index)
+
+    def p_wrong_drop(self, drop, index):
+        """Probability of a wrong sub-range for one sample of a drop at current index,
+        at the die's worst CLK_CNT phase, start-up or running calibration."""
         mean = float(self.law.count(drop))
         sigma = float(self.law.sigma(drop, self.noise))
         worst = 0.0
-        for kind in ('startup', 'running'):
-            total = 0.0
-            for phase in (np.arange(self.phases) + 0.5) / self.phases:
-                first, weights = count_pmf(mean, sigma, phase)
-                total += self._p_wrong_at(drop, index, first, weights, self.calibration(phase, kind))
-            worst = max(worst, total / self.phases)
+        for phase in (np.arange(self.phases) + 0.5) / self.phases:
+            first, weights = count_pmf(mean, sigma, phase)
+            for kind in ('startup', 'running'):
+                worst = max(worst, self._p_wrong_at(drop, index, first, weights, self.calibration(phase, kind)))
         return worst
+
+    def scaled(self, factor):
+        """The same die with its noise scaled."""
+        return replace(self, noise=self.noise * factor)
 
     def calibration(self, phase, kind):
         """Distributions of the 5 and 40 mV sums, kept for every case of the sweep."""
         cache = self.__dict__.setdefault('_sums', {})
-        key = (float(phase), kind, self.count5, self.count40, self.noise)
+        key = (float(phase), kind)
         if key not in cache:
             sums = []
             for count, drop in ((self.count5, VCAL / UNITS), (self.count40, VCAL)):
@@ -227,15 +255,16 @@ class Die:
             cache[key] = sums
         return cache[key]
 
-    @staticmethod
-    def _p_wrong_at(drop, index, first, pcount, sums):
+    def _p_wrong_at(self, drop, index, first, pcount, sums):
         (low5, p5), (low40, p40) = sums
-        wrong = 0.0
-        for i in np.nonzero(p5 > 1e-15)[0]:
-            for j in np.nonzero(p40 > 1e-15)[0]:
-                acc5, acc40 = low5 + i, low40 + j
-                limits = {name: threshold(acc5, acc40, fraction) for name, fraction in FRACTIONS.items()}
-                bad = sum(p for k, p in enumerate(pcount)
-                          if is_wrong(drop, *decide(first + k, limits, index)))
-                wrong += p5[i] * p40[j] * bad
-        return wrong
+        keep5 = np.nonzero(p5 > self.floor)[0]
+        keep40 = np.nonzero(p40 > self.floor)[0]
+        acc5 = (low5 + keep5)[:, None] + np.zeros(len(keep40), dtype=int)[None, :]
+        acc40 = np.zeros(len(keep5), dtype=int)[:, None] + (low40 + keep40)[None, :]
+        weight = (p5[keep5][:, None] * p40[keep40][None, :]).ravel()
+        acc5, acc40 = acc5.ravel(), acc40.ravel()
+        span = np.maximum(acc5 - acc40, 0)
+        limits = {name: acc5 - ((span * fraction + 512) >> 10) for name, fraction in FRACTIONS.items()}
+        counts = first + np.arange(len(pcount))
+        bad = wrong_codes(drop, index, counts, limits) @ np.asarray(pcount, dtype=float)
+        return float(weight @ bad)

@@ -1,10 +1,21 @@
-"""The resistance sweep: 15 log-spaced sensors, each from every current whose window holds its drop."""
+"""The resistance sweep: 15 log-spaced sensors, each from every current whose window
+holds its drop, and the edges of every window."""
+
+from dataclasses import replace
 
 import numpy as np
 
 from model import law
 
 SENSORS = tuple(float(r) for r in np.logspace(4, 7, 15))
+SENSOR_RANGE = (1e4, 1e7)
+
+# just outside a window, 2.5% beyond its edge
+OUTSIDE = 0.025
+EDGES = (law.WINDOW[0] * (1 - OUTSIDE), law.WINDOW[0], law.KEEP[0], law.KEEP[1], law.WINDOW[1],
+         law.WINDOW[1] * (1 + OUTSIDE))
+
+LIMIT = 1e-4
 
 
 def cases(die, sensors=SENSORS):
@@ -17,12 +28,62 @@ def cases(die, sensors=SENSORS):
     return found
 
 
+def edge_cases():
+    """(drop, current index) at each current's window and keep-band edges and just
+    outside its window, where the nominal current puts a sensor of the range there."""
+    return [(drop, index) for index, current in enumerate(law.CURRENTS) for drop in EDGES
+            if SENSOR_RANGE[0] <= drop / current <= SENSOR_RANGE[1]]
+
+
 def p_wrong(die, sensors=SENSORS):
-    """Worst probability of a wrong sub-range per sample, with the case that gives it."""
+    """Worst probability of a wrong sub-range per sample over the sensors, with the
+    sensor and current index that give it, or None for both if every case gives 0."""
     results = [(die.p_wrong(resistance, index), resistance, index) for resistance, index in cases(die, sensors)]
     if not results:
         raise ValueError('no sensor lies in any window')
-    return max(results)
+    worst = max(results, key=lambda result: result[0])
+    return worst if worst[0] > 0 else (0.0, None, None)
+
+
+def p_wrong_edges(die):
+    """Worst probability of a wrong sub-range per sample over the edge drops, with the
+    drop and current index that give it, or None for both if every case gives 0."""
+    results = [(die.p_wrong_drop(drop, index), drop, index) for drop, index in edge_cases()]
+    worst = max(results, key=lambda result: result[0])
+    return worst if worst[0] > 0 else (0.0, None, None)
+
+
+def worst(die, sensors=SENSORS):
+    return max(p_wrong(die, sensors)[0], p_wrong_edges(die)[0])
+
+
+def noise_margin(die, sensors=SENSORS, top=64.0, halvings=8):
+    """Factor by which the die's noise may grow before the worse of p_wrong and
+    p_wrong_edges reaches LIMIT, found to within 2**(1/2**halvings) and rounded down;
+    top when not reached by then, 0 when reached with no noise to speak of."""
+    rough = replace(die, floor=1e-10)
+
+    def reaches(factor):
+        return worst(rough.scaled(factor), sensors) >= LIMIT
+
+    low, high = 1.0, 1.0
+    if reaches(1.0):
+        while reaches(low):
+            if low < 1 / top:
+                return 0.0
+            high, low = low, low / 2
+    else:
+        while not reaches(high):
+            if high >= top:
+                return top
+            low, high = high, high * 2
+    for _ in range(halvings):
+        middle = (low * high) ** 0.5
+        if reaches(middle):
+            high = middle
+        else:
+            low = middle
+    return low
 
 
 def readings(die, sensors=SENSORS):
@@ -44,7 +105,12 @@ def readings(die, sensors=SENSORS):
     return rows
 
 
-def resistance_error(die, sensors=SENSORS):
-    """Largest recovered-resistance error in percent, sign kept."""
-    errors = [(reading / resistance - 1) * 100 for resistance, _, _, _, reading in readings(die, sensors)]
+def resistance_error(die, sensors=SENSORS, amplifier=law.AMP_ERROR):
+    """Largest recovered-resistance error in percent, sign kept, with the amplifier's
+    gain error taken at either end of its budget."""
+    errors = []
+    for resistance, index, gain, vout, _ in readings(die, sensors):
+        for factor in (1 - amplifier, 1 + amplifier):
+            reading = law.adc_reading(vout * factor) / (law.GAINS[gain] * law.CURRENTS[index])
+            errors.append((reading / resistance - 1) * 100)
     return max(errors, key=abs)

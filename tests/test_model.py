@@ -4,7 +4,10 @@ import os
 import re
 import sys
 import unittest
+
+import numpy as np
 from contextlib import redirect_stderr
+from dataclasses import replace
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -100,6 +103,16 @@ class Controller(unittest.TestCase):
         self.assertTrue(law.is_wrong(0.7, 0, 0))
         self.assertFalse(law.is_wrong(0.7, 0, 2))
 
+    def test_a_step_the_wrong_way_is_wrong(self):
+        self.assertTrue(law.is_wrong(1.125, -1, 2))
+        self.assertTrue(law.is_wrong(1.0, -1, 2))
+        self.assertFalse(law.is_wrong(1.125, 1, 2))
+        self.assertTrue(law.is_wrong(0.195, 1, 0))
+        self.assertTrue(law.is_wrong(0.21, 1, 0))
+        self.assertFalse(law.is_wrong(0.195, -1, 0))
+        self.assertFalse(law.is_wrong(1.0, 1, 2))
+        self.assertFalse(law.is_wrong(0.22, -1, 0))
+
     def test_a_valid_output_keeps_the_amplifier_budget(self):
         self.assertFalse(law.is_wrong(0.2006, 0, 0))
         self.assertTrue(law.is_wrong(0.2004, 0, 0))
@@ -141,22 +154,102 @@ class WrongSubRange(unittest.TestCase):
     def test_ideal_die_is_never_wrong(self):
         self.assertLess(sweep.p_wrong(die())[0], 1e-12)
 
-    def test_a_sensor_on_a_threshold_in_the_keep_band_is_wrong_half_the_time(self):
+    def test_a_sensor_half_a_code_from_stepping_is_wrong_at_its_worst_phase(self):
         # integer calibration counts fix the thresholds; the sample's mean count is
-        # put half a code below the first count that steps, so the phase decides
+        # put half a code below the first count that steps, so at half the phases
+        # a quiet sample steps from the keep band
         limits = {name: law.threshold(656, 276, fraction) for name, fraction in law.FRACTIONS.items()}
         stepping = limits['up'] // 4 + 1
         drop = 0.2276
         base = ideal_law()
         shifted = law.Law(base.intercept + stepping - 0.5 - float(base.count(drop)), base.slope, 0.0)
         one = die(shifted, count5=164.0, count40=69.0)
-        self.assertAlmostEqual(one.p_wrong(drop / law.CURRENTS[4], 4), 0.5, places=2)
+        self.assertAlmostEqual(one.p_wrong(drop / law.CURRENTS[4], 4), 1.0, places=6)
+        early = law.Law(shifted.intercept - 0.6, base.slope, 0.0)
+        self.assertLess(die(early, count5=164.0, count40=69.0).p_wrong(drop / law.CURRENTS[4], 4), 1e-12)
+
+    def test_gaussian_tail_at_one_phase(self):
+        # quiet calibration in the middle of its codes; the sample's mean lies 0.15
+        # count below the first stepping code with 0.05 count of spread, so it steps
+        # with probability Phi(-3)
+        limits = {name: law.threshold(656, 276, fraction) for name, fraction in law.FRACTIONS.items()}
+        stepping = limits['up'] // 4 + 1
+        drop = 0.2276
+        base = ideal_law()
+        mean = stepping - 0.5 - 0.15
+        shifted = law.Law(base.intercept + mean - float(base.count(drop)), base.slope, 0.0)
+        noise = 0.05 * drop / base.slope
+        one = law.Die(shifted, 164.0, 69.0, noise, law.CURRENTS, phases=1)
+        expected = 0.5 * math.erfc(3 / math.sqrt(2))
+        self.assertAlmostEqual(one.p_wrong_drop(drop, 4) / expected, 1.0, places=2)
+        self.assertGreater(one.scaled(2).p_wrong_drop(drop, 4), 20 * expected)
+        self.assertLess(one.scaled(0.5).p_wrong_drop(drop, 4), expected / 1e5)
+
+    def test_array_decisions_match_the_scalar_ones(self):
+        counts = np.arange(60, 200)
+        for index in range(5):
+            for drop in (0.15, 0.2, 0.2251, 0.5, 0.975, 1.05, 1.2):
+                limits = {'up': np.array([600, 610]), 'gain1': np.array([500, 480]),
+                          'gain2': np.array([400, 420]), 'down': np.array([300, 290])}
+                wrong = law.wrong_codes(drop, index, counts, limits)
+                for row in range(2):
+                    single = {name: int(value[row]) for name, value in limits.items()}
+                    expected = [law.is_wrong(drop, *law.decide(int(c), single, index)) for c in counts]
+                    self.assertEqual(list(wrong[row]), expected)
 
     def test_noise_makes_a_near_threshold_sensor_wrong(self):
         quiet = die().p_wrong(2.2758e6, 4)
         loud = die(noise=0.1e-3 * 27.5 * 4).p_wrong(2.2758e6, 4)
         self.assertLess(quiet, loud)
         self.assertGreater(loud, 1e-6)
+
+
+class Edges(unittest.TestCase):
+    def test_edge_cases_stay_in_the_sensor_range(self):
+        found = sweep.edge_cases()
+        self.assertEqual([drop for drop, index in found if index == 0], [0.975, 1.1, 1.1 * 1.025])
+        self.assertEqual([drop for drop, index in found if index == 4], [0.2 * 0.975, 0.2, 0.225, 0.975])
+        self.assertEqual(len(found), 25)
+        self.assertIn((1.1 * 1.025, 0), found)
+
+    def test_a_quiet_die_reports_no_worst_case(self):
+        self.assertEqual(sweep.p_wrong(die()), (0.0, None, None))
+        self.assertEqual(sweep.p_wrong_edges(die()), (0.0, None, None))
+
+    def test_the_worst_case_is_picked_in_either_order(self):
+        class Table:
+            def __init__(self, values):
+                self.values = values
+                self.currents = law.CURRENTS
+
+            def p_wrong_drop(self, drop, index):
+                return self.values.get((drop, index), 1e-9)
+
+            def p_wrong(self, resistance, index):
+                return self.values.get((resistance, index), 1e-9)
+
+        first, last = sweep.edge_cases()[0], sweep.edge_cases()[-1]
+        self.assertEqual(sweep.p_wrong_edges(Table({first: 0.3, last: 0.2})), (0.3,) + first)
+        self.assertEqual(sweep.p_wrong_edges(Table({first: 0.2, last: 0.3})), (0.3,) + last)
+        cases = sweep.cases(die())
+        self.assertEqual(sweep.p_wrong(Table({cases[0]: 0.3, cases[-1]: 0.2})), (0.3,) + cases[0])
+        self.assertEqual(sweep.p_wrong(Table({cases[0]: 0.2, cases[-1]: 0.3})), (0.3,) + cases[-1])
+
+    def test_noise_margin_against_a_scan(self):
+        one = die(noise=1e-3, count40=69.0)
+        sensors = (2.2758e6,)
+        margin = sweep.noise_margin(one, sensors=sensors, halvings=5)
+        factors = [1.8 + 0.02 * k for k in range(60)]
+        first = next(f for f in factors if sweep.worst(replace(one, floor=1e-10).scaled(f), sensors) >= 1e-4)
+        self.assertGreater(margin, first * 0.95)
+        self.assertLess(margin, first)
+        self.assertAlmostEqual(sweep.noise_margin(one.scaled(2), sensors=sensors, halvings=5) * 2 / margin, 1, delta=0.05)
+
+    def test_noise_margin_of_a_deterministic_miss_is_zero(self):
+        limits = {name: law.threshold(656, 276, fraction) for name, fraction in law.FRACTIONS.items()}
+        base = ideal_law()
+        shifted = law.Law(base.intercept + limits['up'] / 4 + 2 - float(base.count(0.225)), base.slope, 0.0)
+        self.assertEqual(sweep.noise_margin(die(shifted, count5=164.0, count40=69.0, noise=1e-6)), 0.0)
 
 
 class Sweep(unittest.TestCase):
@@ -172,19 +265,25 @@ class Sweep(unittest.TestCase):
         self.assertIn((1e7, 4), found)
 
     def test_ideal_currents_recover_within_the_adc_step(self):
-        self.assertLess(abs(sweep.resistance_error(die())), 0.2)
+        self.assertLess(abs(sweep.resistance_error(die(), amplifier=0)), 0.2)
+
+    def test_the_amplifier_budget_adds_to_the_error(self):
+        exact = abs(sweep.resistance_error(die(), amplifier=0))
+        budget = abs(sweep.resistance_error(die()))
+        self.assertGreater(budget, exact + 0.2)
+        self.assertLess(budget, exact + 0.3)
 
     def test_a_high_current_reads_high(self):
         currents = list(law.CURRENTS)
         currents[4] *= 1.02
-        error = sweep.resistance_error(die(currents=currents))
+        error = sweep.resistance_error(die(currents=currents), amplifier=0)
         self.assertGreater(error, 1.8)
         self.assertLess(error, 2.2)
 
     def test_a_low_current_reads_low(self):
         currents = list(law.CURRENTS)
         currents[0] *= 0.97
-        error = sweep.resistance_error(die(currents=currents))
+        error = sweep.resistance_error(die(currents=currents), amplifier=0)
         self.assertLess(error, -2.8)
         self.assertGreater(error, -3.2)
 
@@ -204,23 +303,48 @@ def latch_figures(slope=45.0, offset=0.0):
 
 
 IDAC = {f'err_{name}_pct': 0.0 for name in error_model.CURRENT_NAMES}
+NOISE = {'gate_noise_uv': 15.0, 'node_noise_uv': 20.0}
 
 
 class Bench(unittest.TestCase):
     def test_report_of_an_ideal_die(self):
-        lines = error_model.report(latch_figures(), IDAC, {'node_noise_uv': 20.0})
+        lines = error_model.report(latch_figures(), IDAC, NOISE)
         printed = dict(line.split(' = ') for line in lines)
         self.assertAlmostEqual(float(printed['counts_per_efold']), 45.0, places=2)
         self.assertAlmostEqual(float(printed['tau_ns']), 45.0 * 31.25, delta=0.5)
-        self.assertAlmostEqual(float(printed['noise_uv']), 20.0 * math.sqrt(2), places=2)
+        self.assertAlmostEqual(float(printed['noise_uv']), 25.0, places=2)
         self.assertAlmostEqual(float(printed['landing_counts']), 0.0, places=3)
         self.assertEqual(printed['supply_v'], '1.6200')
         self.assertLess(float(printed['p_wrong']), 1e-12)
         # the 2.28 MOhm sensor keeps both 0.4 and 0.1 uA
         self.assertEqual(sum(name.startswith('code_') for name in printed), 16)
 
+    def test_drop_noise_is_the_decided_noise_through_the_attenuation(self):
+        one, _, _ = error_model.die_from(latch_figures(), IDAC, NOISE)
+        self.assertAlmostEqual(one.noise, 25e-6 * 27.5, places=12)
+        quiet, _, _ = error_model.die_from(latch_figures(), IDAC, {'gate_noise_uv': 7.5, 'node_noise_uv': 10.0})
+        self.assertAlmostEqual(quiet.noise, one.noise / 2, places=12)
+
+    def test_a_silent_noise_run_fails(self):
+        with self.assertRaises(error_model.ModelError):
+            error_model.die_from(latch_figures(), IDAC, {'gate_noise_uv': 0.0, 'node_noise_uv': 20.0})
+
+    def test_the_die_keeps_its_own_currents(self):
+        errors = dict(IDAC, err_0u1_pct=5.0)
+        loud = {'gate_noise_uv': 150.0, 'node_noise_uv': 200.0}
+        one, _, _ = error_model.die_from(latch_figures(), errors, loud)
+        one = replace(one, phases=4)
+        self.assertAlmostEqual(one.currents[4], 1.05e-7, places=15)
+        self.assertAlmostEqual(one.currents[3], 4e-7, places=15)
+        # the 2.2 MOhm sensor drops 0.231 V at 0.105 uA, in the keep band, and 0.22 V
+        # at the nominal current
+        resistance = 2.2e6
+        self.assertAlmostEqual(one.p_wrong(resistance, 4), one.p_wrong_drop(0.231, 4), places=12)
+        self.assertGreater(one.p_wrong(resistance, 4), 1e-3)
+        self.assertLess(one.p_wrong_drop(0.22, 4), 1e-6)
+
     def test_offset_is_read_from_the_law(self):
-        lines = error_model.report(latch_figures(offset=0.01), IDAC, {'node_noise_uv': 20.0})
+        lines = error_model.report(latch_figures(offset=0.01), IDAC, NOISE)
         printed = dict(line.split(' = ') for line in lines)
         self.assertAlmostEqual(float(printed['law_offset_mv']), 10.0, delta=0.1)
 
@@ -242,7 +366,7 @@ class Bench(unittest.TestCase):
         figures = latch_figures()
         figures['t_up_ns'], figures['t_down_ns'] = figures['t_down_ns'], figures['t_up_ns']
         with self.assertRaises(error_model.ModelError):
-            error_model.report(figures, IDAC, {'node_noise_uv': 20.0})
+            error_model.report(figures, IDAC, NOISE)
 
     def test_block_deck_includes_the_netlist(self):
         text = error_model.block_deck('latch_noise', '/h.spice', '/n.spice')

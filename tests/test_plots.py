@@ -27,9 +27,9 @@ class Readers(unittest.TestCase):
         self.assertAlmostEqual(error, 0.6)
 
     def test_agreement_fits_the_slope(self):
-        residues, codes, (slope, t5, v5) = plots.agreement(BUILD)['tt']
-        self.assertAlmostEqual(slope, 45.0, places=3)
-        self.assertAlmostEqual(v5, 1.1 / 8)
+        residues, codes, (fitted, offset) = plots.agreement(BUILD)['tt']
+        self.assertAlmostEqual(fitted.slope, 45.0, places=3)
+        self.assertAlmostEqual(float(fitted.count(1.1 / 8)) + offset, 164.3 + 0.5, delta=0.5)
         self.assertEqual(len(residues), len(codes))
         self.assertAlmostEqual(min(residues), 5.0, places=6)
 
