@@ -14,7 +14,7 @@ TOOLS := xschem ngspice iverilog vvp yosys sta openroad magic signoff python3
 .PHONY: all build netlists layout layout-picture check-tools unit test signoff pending demo clean \
 	bench-ranging bench-tracking bench-logcal bench-latch_offset bench-settle bench-amp \
 	bench-amp_loop bench-idac bench-power bench-compliance bench-gbuf_loop bench-model bench-model_agree \
-	datasheet power-sweep
+	datasheet power-sweep cpu-time
 
 all: build
 
@@ -80,6 +80,11 @@ LABEL ?= the signoff run in $(RUN)
 datasheet:
 	python3 doc/results.py $(RUN) "$(LABEL)"
 	python3 doc/plots.py $(RUN) "$(LABEL)"
+
+# every job of the signoff runs of both configurations, with its start
+cpu-time:
+	python3 doc/cpu_time.py "$(LABEL)" $(BUILD)/signoff/vinlog $(BUILD)/signoff/vinlog_latch_core > $(BUILD)/cpu_time.rst
+	mv $(BUILD)/cpu_time.rst doc/cpu_time.rst
 
 # one bench at one corner while designing
 bench-%: build
