@@ -6,7 +6,7 @@ import sys
 
 CONVERSION = re.compile(r'^vinlog_conversion kind=(\d+) count=(\d+) time_ns=(\d+)\s*$')
 RESOLVE = re.compile(r'^conversion (\d+) resolve_ns (\S+)\s*$')
-FIGURE = re.compile(r'^\s*(drop_v|vcal_v)\s*=\s*(\S+)')
+FIGURE = re.compile(r'^\s*(\w+)\s*=\s*(\S+)')
 SAMPLE, CAL5, CAL40 = 1, 2, 3
 COUNT_FULL = 511
 COUNT_NS = 31.25
@@ -26,31 +26,46 @@ def number(name, text):
     return value
 
 
+def read_conversions(text):
+    """Each conversion line of the controller, as (kind, count), in order."""
+    conversions = []
+    for line in text.splitlines():
+        if not line.startswith('vinlog_conversion'):
+            continue
+        match = CONVERSION.match(line.strip())
+        if not match:
+            raise LogcalError(f'cannot read {line.strip()!r}')
+        kind, count, _ = (int(group) for group in match.groups())
+        if kind not in (SAMPLE, CAL5, CAL40) or count > COUNT_FULL:
+            raise LogcalError(f'impossible conversion {line.strip()!r}')
+        conversions.append((kind, count))
+    return conversions
+
+
+def read_figures(text, names):
+    """The named figures that the deck printed, each a positive number."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            figures[match.group(1)] = number(match.group(1), match.group(2))
+    for name in names:
+        if name not in figures:
+            raise LogcalError(f'no {name} in the log')
+    return figures
+
+
 def read_log(text):
     """Conversions as (kind, count, resolve time in ns), with the figures."""
-    conversions, resolves, figures = [], {}, {}
+    conversions = read_conversions(text)
+    resolves = {}
     for line in text.splitlines():
-        if line.startswith('vinlog_conversion'):
-            match = CONVERSION.match(line.strip())
-            if not match:
-                raise LogcalError(f'cannot read {line.strip()!r}')
-            kind, count, _ = (int(group) for group in match.groups())
-            if kind not in (SAMPLE, CAL5, CAL40) or count > COUNT_FULL:
-                raise LogcalError(f'impossible conversion {line.strip()!r}')
-            conversions.append((kind, count))
-            continue
         if line.startswith('conversion '):
             match = RESOLVE.match(line.strip())
             if not match:
                 raise LogcalError(f'cannot read {line.strip()!r}')
             resolves[int(match.group(1))] = number('resolve_ns', match.group(2))
-            continue
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = number(match.group(1), match.group(2))
-    for name in ('drop_v', 'vcal_v'):
-        if name not in figures:
-            raise LogcalError(f'no {name} in the log')
+    figures = read_figures(text, ('drop_v', 'vcal_v'))
     if sorted(resolves) != list(range(1, len(conversions) + 1)):
         raise LogcalError(f'{len(conversions)} conversions but resolve times for {sorted(resolves)}')
     return [(kind, count, resolves[k + 1]) for k, (kind, count) in enumerate(conversions)], figures
@@ -107,10 +122,11 @@ def figures(text):
         'c40_count': c40,
         'counts_per_efold': (c5 - c40) / math.log(8),
     }
-    bg5 = [count - c5 for kind, count, _ in background if kind == CAL5]
-    bg40 = [count - c40 for kind, count, _ in background if kind == CAL40]
+    bg5 = [(count - c5, time / COUNT_NS - t5) for kind, count, time in background if kind == CAL5]
+    bg40 = [(count - c40, time / COUNT_NS - t40) for kind, count, time in background if kind == CAL40]
     if bg5 and bg40:
-        result['bg_count_diff'] = worst(bg5 + bg40)
+        result['bg_count_diff'] = worst([count for count, _ in bg5 + bg40])
+        result['bg_count_diff_fine'] = worst([fine for _, fine in bg5 + bg40])
     return result
 
 

@@ -39,6 +39,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(result["count_err_fine"], 0.3, places=3)
         self.assertAlmostEqual(result["counts_per_efold"], 90 / math.log(8))
         self.assertAlmostEqual(result["bg_count_diff"], -2)
+        self.assertAlmostEqual(result["bg_count_diff_fine"], -0.7, places=3)
 
     def test_worst_sample_in_either_order(self):
         late = logcal.figures(case("logcal_late_sample.log"))
@@ -49,8 +50,12 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(early["count_err_fine"], -1.7, places=3)
 
     def test_worst_background_in_either_order(self):
-        self.assertAlmostEqual(logcal.figures(case("logcal_background_low5.log"))["bg_count_diff"], -3)
-        self.assertAlmostEqual(logcal.figures(case("logcal_background_low40.log"))["bg_count_diff"], -3)
+        low5 = logcal.figures(case("logcal_background_low5.log"))
+        low40 = logcal.figures(case("logcal_background_low40.log"))
+        self.assertAlmostEqual(low5["bg_count_diff"], -3)
+        self.assertAlmostEqual(low40["bg_count_diff"], -3)
+        self.assertAlmostEqual(low5["bg_count_diff_fine"], -1.2, places=3)
+        self.assertAlmostEqual(low40["bg_count_diff_fine"], -1.3, places=3)
         self.assertEqual(logcal.worst([1, -3]), -3)
         self.assertEqual(logcal.worst([-3, 1]), -3)
 
@@ -69,6 +74,11 @@ class Figures(unittest.TestCase):
     def test_missing_resolve_time(self):
         text = "\n".join(line for line in case("logcal_ideal.log").splitlines()
                          if not line.startswith("conversion 5 "))
+        with self.assertRaises(logcal.LogcalError):
+            logcal.figures(text)
+
+    def test_garbled_background_resolve_time(self):
+        text = case("logcal_ideal.log").replace("conversion 10 resolve_ns 4700", "conversion 10 resolve_ns 47o0")
         with self.assertRaises(logcal.LogcalError):
             logcal.figures(text)
 

@@ -20,8 +20,8 @@ def resolve_ns(kind, count, fine):
     return (ideal + fine) * COUNT_NS
 
 
-def write(name, samples, background=((2, 151), (3, 58)), fine=(0.3, -0.2, 0.1), garble=None, drop=True,
-          startup=STARTUP):
+def write(name, samples, background=((2, 151), (3, 58)), fine=(0.3, -0.2, 0.1), background_fine=(0.4, -0.7),
+          garble=None, drop=True, startup=STARTUP):
     conversions = list(startup)
     for index, count in enumerate(samples):
         conversions.append((1, count))
@@ -36,6 +36,8 @@ def write(name, samples, background=((2, 151), (3, 58)), fine=(0.3, -0.2, 0.1), 
         if kind == 1:
             shift = fine[sample % len(fine)]
             sample += 1
+        elif number > len(startup):
+            shift = background_fine[kind - 2]
         lines.append(f'conversion {number} resolve_ns {resolve_ns(kind, count, shift):.6g}')
     if drop:
         lines.append(f'drop_v              =  {DROP:.6e}')
@@ -48,8 +50,8 @@ def main():
     write('logcal_ideal.log', [105, 106, 104])
     write('logcal_late_sample.log', [105, 107, 105], fine=(0.3, 1.4, -0.6))
     write('logcal_early_sample.log', [103, 105, 105], fine=(-1.7, 0.2, 0.2))
-    write('logcal_background_low5.log', [105], background=((2, 147), (3, 62)))
-    write('logcal_background_low40.log', [105], background=((2, 148), (3, 57)))
+    write('logcal_background_low5.log', [105], background=((2, 147), (3, 62)), background_fine=(-1.2, 0.5))
+    write('logcal_background_low40.log', [105], background=((2, 148), (3, 57)), background_fine=(0.5, -1.3))
     write('logcal_garbled.log', [105], garble='1o5')
     write('logcal_missing_drop.log', [105], drop=False)
     write('logcal_short_calibration.log', [105], startup=STARTUP[:6])
