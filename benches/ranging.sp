@@ -74,7 +74,7 @@ ccal_done cal 0 5p
 .option klu reltol=1e-3 gmin=1e-15
 .control
 set num_threads=1
-save v(sp) v(sn) v(vout) v(valid) v(cal) v(step) v(r3) v(r2) v(r1) v(r0) v(xdut.xana.amp_xo)
+save v(sp) v(sn) v(vout) v(valid) v(cal) v(step) v(r3) v(r2) v(r1) v(r0) v(xdut.xana.amp_xo) v(xdut.xana.lat_st) v(vcal)
 tran 1u $&tstop
 meas tran tcal when v(cal)=$&half rise=1
 meas tran ta when v(xdut.xana.amp_xo)=$&half fall=1 from=$&tcal
@@ -82,6 +82,12 @@ meas tran tvr when v(valid)=$&half rise=1 from=$&tcal
 meas tran tvf when v(valid)=$&half fall=1 from=$&tvr
 let drop = v(sp) - v(sn)
 meas tran drop_v find drop at=$&ta
+
+* drop as the latch samples, which at c = 4 is nine ticks ahead of Cs
+meas tran tl when v(xdut.xana.lat_st)=$&half fall=1 from=$&tcal
+meas tran drop_latch_v find drop at=$&tl
+meas tran vcal_v find v(vcal) at=$&tcal
+
 let tread = tvf - 0.2u
 meas tran vout_v find v(vout) at=$&tread
 meas tran b3 find v(r3) at=$&tread
