@@ -5,8 +5,10 @@ vinlog logcal: start-up calibration, then a 14.1 mV residue in three sample peri
 * without cutting back an analog step that Icarus has already passed
 .model vinlog_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/vinlog_ctrl_cosim.vvp"] delay=100n
 
+* the run ends 5 us after the controller reports the third sample, so the
+* background conversions read are those of the first two periods
 .param trst=5u
-.param tstop={trst + 36*tick + 2*64*tick + 22*tick}
+.param tstop={trst + 36*tick + 2*64*tick + 2.5*tick}
 .csparam tick={tick}
 .csparam tstop={tstop}
 .csparam half={vdd/2}
@@ -106,7 +108,7 @@ meas tran vcal_v find v(vcal) at=$&tcal
 
 * each conversion's transfer and DONE, in the order the controller reports them
 let k = 1
-repeat 17
+repeat 15
   unlet t_xfer t_done resolve_ns
   meas tran t_xfer when v(lat_sn0)=$&half rise=$&k
   let from = t_xfer
