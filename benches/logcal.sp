@@ -1,5 +1,6 @@
 vinlog logcal: start-up calibration, then a 14.1 mV residue in three sample periods
 .include $ROOT/spice/vinlog_ctrl_xspice.spice
+.include $ROOT/spice/vinlog_scamp.spice
 .include $ROOT/benches/schedule.spice
 * outputs follow their clock edge by 100 ns, so that d_cosim can hand them over
 * without cutting back an analog step that Icarus has already passed
@@ -83,6 +84,20 @@ xb_det_en det_en_c 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
 xi_det_en det_en_c 0 0 vdd vdd det_en_n sky130_fd_sc_hd__inv_2
 xb_ota_en ota_en_c 0 0 vdd vdd ota_en sky130_fd_sc_hd__buf_2
 xi_ota_en ota_en_c 0 0 vdd vdd ota_en_n sky130_fd_sc_hd__inv_2
+xb_amp_xv amp_xv_c 0 0 vdd vdd amp_xv sky130_fd_sc_hd__buf_2
+xi_amp_xv amp_xv_c 0 0 vdd vdd amp_xv_n sky130_fd_sc_hd__inv_2
+xb_amp_xo amp_xo_c 0 0 vdd vdd amp_xo sky130_fd_sc_hd__buf_2
+xi_amp_xo amp_xo_c 0 0 vdd vdd amp_xo_n sky130_fd_sc_hd__inv_2
+xb_amp_sp amp_sp_c 0 0 vdd vdd amp_sp sky130_fd_sc_hd__buf_2
+xi_amp_sp amp_sp_c 0 0 vdd vdd amp_sp_n sky130_fd_sc_hd__inv_2
+xb_amp_sn amp_sn_c 0 0 vdd vdd amp_sn sky130_fd_sc_hd__buf_2
+xi_amp_sn amp_sn_c 0 0 vdd vdd amp_sn_n sky130_fd_sc_hd__inv_2
+xb_amp_cf2 amp_cf2_c 0 0 vdd vdd amp_cf2 sky130_fd_sc_hd__buf_2
+xi_amp_cf2 amp_cf2_c 0 0 vdd vdd amp_cf2_n sky130_fd_sc_hd__inv_2
+xb_amp_cf1 amp_cf1_c 0 0 vdd vdd amp_cf1 sky130_fd_sc_hd__buf_2
+xi_amp_cf1 amp_cf1_c 0 0 vdd vdd amp_cf1_n sky130_fd_sc_hd__inv_2
+xb_amp_cf0 amp_cf0_c 0 0 vdd vdd amp_cf0 sky130_fd_sc_hd__buf_2
+xi_amp_cf0 amp_cf0_c 0 0 vdd vdd amp_cf0_n sky130_fd_sc_hd__inv_2
 
 xbias vdd 0 ib vb vcm gbuf_pre gbuf_en gbuf_en_n lat_en lat_en_n det_en det_en_n ota_en ota_en_n
 + ilat idet iota vinlog_bias
@@ -92,6 +107,10 @@ cvb vb 0 55p
 xcore vdd 0 ilat sp sn vcal lat_en lat_en_n lat_az lat_az_n lat_st lat_st_n lat_sp lat_sp_n
 + lat_sc0 lat_sc0_n lat_sc7 lat_sc7_n lat_sn0 lat_sn0_n lat_sn7 lat_sn7_n outl outr vinlog_latch_core
 xresolve vdd 0 idet det_en det_en_n outl outr done vinlog_resolve
+xamp vdd 0 iota vcm sp sn vout ota_en ota_en_n amp_xv amp_xv_n amp_xo amp_xo_n
++ amp_sp amp_sp_n amp_sn amp_sn_n amp_cf2 amp_cf1 amp_cf0 amp_cf2_n amp_cf1_n amp_cf0_n
++ vinlog_scamp
+cvout vout 0 5p
 
 .option klu reltol=1e-4 gmin=1e-15
 .control
