@@ -5,11 +5,11 @@ import re
 import sys
 
 LIMIT_MV = 137.5
-STEPS = 10
-SPLIT_FLOOR_MV = 0.1
-TOLERANCE_MV = 1e-4
+SPLITS_MV = (25.0, 50.0)
+TAU_RANGE_NS = (100.0, 10000.0)
 ATTENUATION_RANGE = (10.0, 100.0)
-TRIAL = re.compile(r'^\s*bisection\s+(\S+)\s+drop_mv\s+(\S+)\s+split_mv\s+(\S+)\s*$')
+RESOLVE = re.compile(r'^\s*resolve\s+attempt\s+(\S+)\s+drop_mv\s+(\S+)\s+'
+                     r'(?:split_mv\s+(\S+)\s+resolve_ns\s+(\S+)|(undecided))\s*$')
 STEP = re.compile(r'^\s*attenuation\s+drop_mv\s+(\S+)\s+step_uv\s+(\S+)\s*$')
 
 
@@ -28,29 +28,33 @@ def finite(text, line):
 
 
 def read_log(text):
-    """Bisection trials as (step, drop, split), and OUTL's steps by drop, all in mV."""
-    trials, steps = [], {}
+    """Resolve times by attempt, drop and signed split, and OUTL's steps by drop; mV and ns."""
+    attempts, steps = {}, {}
     for line in text.splitlines():
         word = line.split()[0] if line.split() else ''
-        if word == 'bisection':
-            match = TRIAL.match(line)
+        if word == 'resolve':
+            match = RESOLVE.match(line)
             if not match:
                 raise BenchError('unreadable line: %r' % line)
             try:
-                step = int(match.group(1))
+                attempt = int(match.group(1))
             except ValueError:
                 raise BenchError('unreadable line: %r' % line)
-            trials.append((step, finite(match.group(2), line), finite(match.group(3), line)))
+            times = attempts.setdefault(attempt, {}).setdefault(finite(match.group(2), line), {})
+            split = 'undecided' if match.group(5) else finite(match.group(3), line)
+            if split in times:
+                raise BenchError('repeated line: %r' % line)
+            times[split] = True if match.group(5) else finite(match.group(4), line)
         elif word == 'attenuation':
             match = STEP.match(line)
             if not match:
                 raise BenchError('unreadable line: %r' % line)
             steps[finite(match.group(1), line)] = finite(match.group(2), line) / 1000
-    if [trial[0] for trial in trials] != list(range(1, STEPS + 1)):
-        raise BenchError('expected steps 1 to %d, found %s' % (STEPS, [trial[0] for trial in trials]))
+    if not attempts or sorted(attempts) != list(range(1, len(attempts) + 1)):
+        raise BenchError('expected attempts from 1 on, found %s' % sorted(attempts))
     if len(steps) != 2 or 0.0 not in steps:
         raise BenchError('expected OUTL steps for no drop and one drop, found %s' % sorted(steps))
-    return trials, steps
+    return attempts, steps
 
 
 def attenuation(steps):
@@ -67,28 +71,51 @@ def attenuation(steps):
     return value
 
 
-def offset_drop_mv(trials):
-    low, high = -LIMIT_MV, LIMIT_MV
-    for step, drop, split in trials:
-        if abs(drop - (low + high) / 2) > TOLERANCE_MV:
-            raise BenchError('step %d tried %g mV, not the middle of %g to %g' % (step, drop, low, high))
-        if abs(split) < SPLIT_FLOOR_MV:
-            raise BenchError('step %d left the latch undecided (%g mV)' % (step, split))
-
-        # OUTR above OUTL: resolved the way the residue drives
-        if split > 0:
-            high = drop
-        else:
-            low = drop
-    if low <= -LIMIT_MV + TOLERANCE_MV or high >= LIMIT_MV - TOLERANCE_MV:
-        raise BenchError('offset outside +-%g mV of drop' % LIMIT_MV)
-    return (low + high) / 2
+def resolved(drop, times):
+    """Direction of a conversion and its times at the two splits."""
+    if 'undecided' in times:
+        raise BenchError('the latch was undecided at %g mV' % drop)
+    for direction in (1, -1):
+        if sorted(times) == sorted(direction * split for split in SPLITS_MV):
+            early, late = (times[direction * split] for split in SPLITS_MV)
+            if not 0 < early < late:
+                raise BenchError('times at %g mV out of order: %g and %g ns' % (drop, early, late))
+            return direction, early, late
+    raise BenchError('expected splits of %s mV one way at %g mV, found %s' % (SPLITS_MV, drop, sorted(times)))
 
 
-def figures(trials, steps):
+def offset_drop_mv(attempts):
+    """Drop that balances the latch, and tau, from the last attempt's pair.
+
+    Each conversion follows t = a + tau ln(split / |drop - offset|). Tau is the
+    slope between the two splits; the pair's times at the later split then give
+    the ratio of the pair's distances from the offset.
+    """
+    pair = attempts[max(attempts)]
+    if len(pair) != 2:
+        raise BenchError('expected two drops in the last attempt, found %s' % sorted(pair))
+    conversions = {drop: resolved(drop, times) for drop, times in pair.items()}
+    up = [drop for drop, conversion in conversions.items() if conversion[0] > 0]
+    down = [drop for drop, conversion in conversions.items() if conversion[0] < 0]
+    if len(up) != 1 or len(down) != 1 or up[0] <= down[0]:
+        raise BenchError('the last pair does not lie either side of the offset: %s'
+                         % {drop: conversion[0] for drop, conversion in conversions.items()})
+
+    slopes = [(late - early) / math.log(SPLITS_MV[1] / SPLITS_MV[0]) for _, early, late in conversions.values()]
+    tau = sum(slopes) / len(slopes)
+    if not TAU_RANGE_NS[0] <= tau <= TAU_RANGE_NS[1]:
+        raise BenchError('tau %g ns outside %g to %g' % ((tau,) + TAU_RANGE_NS))
+    ratio = math.exp((conversions[down[0]][2] - conversions[up[0]][2]) / tau)
+    offset = (up[0] + ratio * down[0]) / (1 + ratio)
+    if abs(offset) >= LIMIT_MV:
+        raise BenchError('offset %g mV outside +-%g mV of drop' % (offset, LIMIT_MV))
+    return offset, tau
+
+
+def figures(attempts, steps):
     gain = attenuation(steps)
-    return {'offset_mv': offset_drop_mv(trials) / gain, 'attenuation': gain,
-            'last_step_uv': 1000 * 2 * LIMIT_MV / 2 ** STEPS / gain}
+    offset, tau = offset_drop_mv(attempts)
+    return {'offset_mv': offset / gain, 'attenuation': gain, 'tau_us': tau / 1000}
 
 
 def main(argv):

@@ -115,9 +115,9 @@ R28     minor     cal_residue judged one          three sample periods, one    l
                                                   through the measured
                                                   attenuation
 R29     minor     latch_offset ran L = 1 from an  the product's four-tick      latch_offset prints attenuation
-                  idle latch and divided by 27.5  conversion, attenuation      and last_step_uv
+                  idle latch and divided by 27.5  conversion, attenuation      and tau_us
                                                   measured with the tail held
-                                                  off, last step 1.2 uV
+                                                  off
 R30     minor     make demo put 25 to 35 kOhm at  start from the current       unit tests at both window edges of
                   6.4 uA and 500 to 563 kOhm at   whose decision window holds  every current
                   0.4 uA, below the step          the drop

@@ -304,6 +304,15 @@ Benches
   tail ran at several times its current through the conversion. latch_offset
   keeps ngspice's default gmin, with which every die converges, and the same
   die reads +0.106 mV.
+- latch_offset bisected the drop over ten halvings, twelve transient runs a
+  die. It now takes the offset from the resolve times of two drops either side
+  of it, in one run with the attenuation. With 5 mV of residue each side the
+  pair read the offset 0.07 mV low (slow, die 1), by an amount that grew with
+  the split at which the times were taken, because the two signs no longer
+  regenerate alike. At 0.5 mV each side it read 1 to 5 uV low, and at 0.25 mV
+  0.4 to 2.4 uV low, against a bisection of fourteen halvings on dies 1 to 6.
+  Transient steps of up to 1 us moved the 0.25 mV pair's offset by 2 uV, so
+  the bench takes steps of up to 0.2 us.
 - signoff sim simulates the netlists as last built, so a run made after a
   schematic change and before make netlists judged the old circuit. Netlists
   are rebuilt before every bench run.
