@@ -150,15 +150,20 @@ Latch and detector
 ~~~~~~~~~~~~~~~~~~
 
 C_S is 8 MIM units of 125 fF. The latch nodes OUTL and OUTR carry about
-27.5 pF each, which sets both the attenuation (27.5 at tt, 28.0 at the slow and
-fast corners) and the regeneration time constant (1.29 to 1.35 us). Each
+27.5 pF each, which sets both the attenuation (27.5) and the regeneration time
+constant (1.29 to 1.40 us at 1.62 V, model bench on the extracted core). Each
 inverter is auto-zeroed at its own trip point and coupled to the other through
-1.27 pF, so the stored trip points cancel the inverters' mismatch. The tail is
-16 copies of ILAT (1.6 uA). While LAT_EN is low the gates sit at VDD and the
-latch nodes at VSS, and the block draws only leakage. The devices that hold the
-gates at VDD are 1 um long, because the gates float during regeneration with
-about 0.34 V across them and a short device leaks enough when hot to move the
-decisions by counts.
+20.3 pF (CCL and CCR), so the stored trip points cancel the inverters'
+mismatch. The kT/C of the auto-zero switches, stored on the gates with the
+coupling capacitors, sets their size. At 1.27 pF it dominated the noise that
+the latch decides on, and the gates' differential noise in auto-zero was
+71 uV rms at tt. At 20.3 pF it is 27, 26 and 31 uV at tt, slow and fast, and OUTL
+against OUTR reads 21, 22 and 23 uV (.noise of the extracted core from 1 kHz to
+100 GHz, 1.62 V). The tail is 16 copies of ILAT (1.6 uA). While LAT_EN is low
+the gates sit at VDD and the latch nodes at VSS, and the block draws only
+leakage. The devices that hold the gates at VDD are 1 um long, because the
+gates float during regeneration with about 0.34 V across them and a short
+device leaks enough when hot to move the decisions by counts.
 
 The detector compares INR against INL differentially and trips when INR
 exceeds INL by about 100 mV, so only a resolution in the direction the residue
@@ -168,43 +173,58 @@ Latch core layout
 ~~~~~~~~~~~~~~~~~
 
 The latch core is drawn by one Magic Tcl script (layout/vinlog_latch_core.tcl)
-from the kit's device generators, and covers 38,861 um2.
+from the kit's device generators, and covers 45,394 um2.
 Sources and drains drop on metal 2 to metal 3 tracks, and gates rise to tracks
 above each row. The inverters are split in halves in ABBA order with dummies at
 the row ends, and their single-finger switches are mirrored about the latch
-axis. CCL and CCR are mirrored one above the other. C_S is one row of eight
-units and two dummies, with unit 0 in the middle. The attenuating capacitors are
-cap_mim_m3_2 stacked over cap_mim_m3_1, with both outer plates on VSS and the
-latch node on metal 4 between them, in 16 sites in columns OUTL, OUTR, OUTR,
-OUTL, so both nodes see the same gradient. CATTL and CATTR are 14 and 16 units
-of 29.22 um, and the CTRIM pair of 24.34 um sets the extracted OUTL to 27.5
-times C_S. The tracks of the C_S row keep a VSS track between TOP and the
-bottom-plate tracks, and BOT0 and BOT7 away from TOP and OUTL, so that each
-unit's bottom plate couples to the latch input in proportion to its share of
-C_S.
+axis. The MIM capacitors are cap_mim_m3_2 stacked over cap_mim_m3_1, each site
+with its middle plate on metal 4 and its outer plates joined.
+
+CCL and CCR are 6 sites each of 28.9 um in three rows of four columns, CCL in
+the outer columns and CCR in the inner ones, so that both coupling capacitors
+see the same gradient and both latch nodes nearly the same parasitics. The gate
+is on the middle plate and the other latch node on both outer plates, which
+shield the floating gate. Each column drops to a bus of its own below the
+array, the outer buses lower.
+
+The attenuating capacitors have both outer plates on VSS and the latch node on
+the middle plate, in 16 sites in columns OUTL, OUTR, OUTR, OUTL, so both nodes
+see the same gradient. CATTL and CATTR are 14 and 16 units of 29.12 um, and the
+CTRIM pair of 24.32 um sets the extracted OUTL to 27.5 times C_S.
+
+C_S is one row of eight units and two dummies, with unit 0 in the middle. Its
+tracks keep a VSS track between TOP and the bottom-plate tracks. The transfer
+switch ends each switch row, away from unit 0's switches, TOP is joined to the
+right of the rows, and BOT0's joiner lies outermost on the left, beyond BOT7's.
+Unit 0's bottom plate then couples 6.71 fF to TOP and OUTL against 6.62 fF for
+each BOT7 unit (extracted), so each unit's share of the sampled charge is one
+eighth within 0.1%.
 
 Magic's extraction counts the metal overlap inside each MIM plate as wiring,
 about 150 fF a stacked site, and the trim is set to that extraction, which is
 the netlist that every bench simulates. If the overlap is in fact shielded by
 the plates, the attenuation in silicon is about 4% lower, an error that the
-calibration removes from the counts.
+calibration removes from the counts. In CCL and CCR the same overlap adds about
+0.87 pF to each coupling capacitor.
 
 The balance bench (configuration vinlog_latch_core) measures the node
-capacitances at 100 kHz in the transfer state with the tail held off (tt).
+capacitances at 100 kHz in the transfer state with the tail held off (tt). The
+extracted column comes from signoff run on that configuration, and the
+schematic column from the same bench on the schematic netlist.
 
 ==========================  ==========  =========
 Figure                      Schematic   Extracted
 ==========================  ==========  =========
-OUTL total                  27.61 pF    28.98 pF
-OUTR total                  27.66 pF    29.00 pF
-TOP (C_S with its wiring)   1.001 pF    1.075 pF
-C_S                         0.9985 pF   1.054 pF
-Attenuation                 27.65       27.50
-Balance of OUTL and OUTR    -0.18%      -0.06%
+OUTL total                  27.44 pF    28.95 pF
+OUTR total                  27.47 pF    28.96 pF
+TOP (C_S with its wiring)   1.001 pF    1.072 pF
+C_S                         0.9985 pF   1.053 pF
+Attenuation                 27.48       27.50
+Balance of OUTL and OUTR    -0.11%      -0.04%
 ==========================  ==========  =========
 
-At the slow and fast corners the extracted attenuation is 27.15 and 27.95, with
-balances of -0.01% and -0.12%.
+At the slow and fast corners the extracted attenuation is 27.12 and 27.98, with
+balances of +0.01% and -0.11%.
 
 Amplifier
 ~~~~~~~~~

@@ -204,6 +204,15 @@ Latch and detector
   one, which bends the interpolation. A VSS track now separates TOP from the
   bottom-plate tracks, and BOT0 and BOT7 lie beyond the other nets, which
   leaves unit 0 about 1% over its share.
+- That 1% still put the step-up residue 0.43 counts late at tt and 0.56 at
+  slow (model bench on the extracted core, 1.62 V, nominal die). The transfer
+  switch stood beside unit 0's switches in both switch rows, and BOT0's joiner
+  lay nearer TOP's than BOT7's, so BOT0 coupled 7.5 fF to TOP and 0.56 fF to
+  OUTL against 46.5 fF and 0.67 fF for all seven BOT7 units. The transfer
+  switches now end their rows, TOP is joined on the other side of the rows and
+  BOT0 outermost, and unit 0 is 0.06% over its share. The step-up residue lands
+  0.10 counts late at tt and 0.29 at slow, against 0.10 and 0.16 on the
+  schematic, so the share no longer accounts for the slow figure.
 - Measured at 1 MHz, the balance bench read C_S as 0.89 pF at the slow corner
   and the balance as -0.98%, because the transfer gate's resistance at
   mid-rail, 1.62 V and -40 C was no longer small against C_S's reactance. The

@@ -1,7 +1,7 @@
 # LAT_UNIT and LAT_TRIM are the sides of the attenuating units and of the trim
 # pair in um; the schematic carries the same sizes.
 
-foreach {name value} {LAYOUT_DIR build/layout LAT_UNIT 29.22 LAT_TRIM 24.34} {
+foreach {name value} {LAYOUT_DIR build/layout LAT_UNIT 29.12 LAT_TRIM 24.32} {
     if {[info exists env($name)]} {set $name $env($name)} else {set $name $value}
 }
 drc off
@@ -66,6 +66,19 @@ proc mim {kind size x y {flipped 0}} {
     if {$kind eq "m3_1"} {set offset 0.73} else {set offset 1.345}
     set cell [device cap_mim_$kind w $size l $size]
     if {$flipped} {place $cell [expr {$x - $offset}] $y h} else {place $cell [expr {$x + $offset}] $y}
+}
+
+# m3_2 over m3_1 centred on (x, y), with the outer plates (m3 and m5) joined
+# at the right and the middle plate (m4) left to the caller
+# The m3_2 sits 0.2 um left of its m3_1, so that the m3_1 contact strip keeps
+# 1.34 um from the upper cap.
+proc stacked {size x y} {
+    mim m3_1 $size $x $y
+    mim m3_2 $size [expr {$x - 0.2}] $y 1
+    set edge [expr {$x + $size / 2.0}]
+    rect m5 [expr {$edge - 0.28}] [expr {$y - 0.8}] [expr {$edge + 3.03}] [expr {$y + 0.8}]
+    stack [expr {$edge + 2.23}] $y m4 m5
+    rect m4 [expr {$edge + 1.6}] [expr {$y - 0.64}] [expr {$edge + 1.7}] [expr {$y + 0.64}]
 }
 
 # rows and channels
@@ -161,26 +174,29 @@ channel b0 {g {TOP VSS BOT0 BOT7} ptap {-60 -40 VSS {-28.5}} sd {TOP OUTL SENSE_
 set base $cursor
 
 # sampling switches
+# The transfer switch ends each row, away from unit 0's switches, TOP is joined
+# right of the rows and BOT0 outermost on the left, so that unit 0's bottom
+# plate couples to TOP and OUTL no more than a BOT7 unit's does.
 set origin -50
 row b0 b1 0.6 {
-    {nfet_01v8_lvt 0.42 0.15 1 TOP OUTL LAT_ST}
     {nfet_01v8_lvt 0.42 0.15 1 BOT0 SENSE_P LAT_SP}
     {nfet_01v8_lvt 0.42 0.15 1 BOT0 VCAL LAT_SC0}
     {nfet_01v8_lvt 0.42 0.15 1 BOT0 SENSE_N LAT_SN0}
     {nfet_01v8_lvt 1 0.15 1 BOT7 SENSE_P LAT_SP}
     {nfet_01v8_lvt 1 0.15 1 BOT7 VCAL LAT_SC7}
     {nfet_01v8_lvt 1 0.15 1 BOT7 SENSE_N LAT_SN7}
+    {nfet_01v8_lvt 0.42 0.15 1 TOP OUTL LAT_ST}
 }
 channel b1 {g {LAT_ST LAT_SP LAT_SC0 LAT_SN0 LAT_SC7 LAT_SN7} ptap {-60 -40 VSS {-28.5}}
     ntap {-60 -40 VDD {-31}} sd {TOP OUTL SENSE_P VCAL SENSE_N BOT0 BOT7}}
 row b1 b2 0.6 {
-    {pfet_01v8_lvt 0.42 0.35 1 TOP OUTL LAT_ST_N}
     {pfet_01v8_lvt 0.42 0.35 1 BOT0 SENSE_P LAT_SP_N}
     {pfet_01v8_lvt 0.42 0.35 1 BOT0 VCAL LAT_SC0_N}
     {pfet_01v8_lvt 0.42 0.35 1 BOT0 SENSE_N LAT_SN0_N}
     {pfet_01v8_lvt 2 0.35 1 BOT7 SENSE_P LAT_SP_N}
     {pfet_01v8_lvt 2 0.35 1 BOT7 VCAL LAT_SC7_N}
     {pfet_01v8_lvt 2 0.35 1 BOT7 SENSE_N LAT_SN7_N}
+    {pfet_01v8_lvt 0.42 0.35 1 TOP OUTL LAT_ST_N}
 }
 channel b2 {g {LAT_ST_N LAT_SP_N LAT_SC0_N LAT_SN0_N LAT_SC7_N LAT_SN7_N} ntap {-60 -40 VDD {-31}}}
 
@@ -251,26 +267,37 @@ foreach {side x1 x2} {0 -12.6 12.6 1 -60.6 -39.4} {
     rect nwell $x1 [expr {[lindex $ys 0] - 0.6}] $x2 [expr {[lindex $ys end] + 0.6}]
 }
 
-# coupling capacitors, mirrored one above the other
-set couple 25
-set ccr_y [expr {$cursor + 2 + $couple / 2.0}]
-set ccl_y [expr {$ccr_y + $couple + 2.5}]
-foreach {y side gate out} [list $ccl_y 1 GATEL OUTR $ccr_y -1 GATER OUTL] {
-    mim m3_1 $couple 0 $y [expr {$side < 0}]
-    set edge [expr {$couple / 2.0}]
-    rect m4 [expr {-$side * ($edge - 0.195)}] [expr {$y - 0.5}] [expr {-$side * 16.5}] [expr {$y + 0.5}]
-    stack [expr {-$side * 16.5}] $y m2 m4
-    lappend reached($gate,[expr {-$side * 16.5}]) $y
-    rect m4 [expr {$side * ($edge + 1.64)}] [expr {$y - 0.5}] [expr {$side * 15.2}] [expr {$y + 0.5}]
-    stack [expr {$side * 15}] $y m2 m4
-    lappend reached($out,[expr {$side * 15}]) $y
+# coupling capacitors, CCL in the outer columns and CCR in the inner ones
+# Each site is stacked as the attenuating ones are, with the gate on the middle
+# plate, so the other latch node on both outer plates shields the floating gate.
+# Every column drops to a bus of its own below the array, outer buses lower.
+set couple 28.9
+set pitch_x [expr {$couple + 8.2}]
+set pitch_y [expr {$couple + 2.5}]
+set buses [dict create OUTR [expr {$cursor + 1.5}] GATEL [expr {$cursor + 3}] \
+    OUTL [expr {$cursor + 4.5}] GATER [expr {$cursor + 6}]]
+set bottom [expr {$cursor + 8.2 + $couple / 2.0}]
+set sheet [expr {$bottom - $couple / 2.0 - 0.2}]
+set top [expr {$bottom + 2 * $pitch_y}]
+foreach c {0 1 2 3} gate {GATEL GATER GATER GATEL} out {OUTR OUTL OUTL OUTR} {
+    set x [expr {($c - 1.5) * $pitch_x}]
+    for {set r 0} {$r < 3} {incr r} {
+        stacked $couple $x [expr {$bottom + $r * $pitch_y}]
+    }
+    rect m4 [expr {$x - 1}] [expr {[dict get $buses $gate] - 0.5}] [expr {$x + 1}] $top
+    rect m3 [expr {$x - $couple / 2.0 - 0.2}] $sheet [expr {$x + $couple / 2.0 + 1.66}] [expr {$top + $couple / 2.0 + 0.2}]
+    rect m3 [expr {$x - 1}] [expr {[dict get $buses $out] - 0.5}] [expr {$x + 1}] $sheet
 }
-set cursor [expr {$ccl_y + $couple / 2.0 + 2}]
+foreach {net reach layer x} {OUTR 1.5 m3 15 GATEL 1.5 m4 -16.5 OUTL 0.5 m3 -15 GATER 0.5 m4 16.5} {
+    set y [dict get $buses $net]
+    hwire $layer $y [expr {-$reach * $pitch_x}] [expr {$reach * $pitch_x}] 1.0
+    stack $x $y m2 $layer
+    lappend reached($net,$x) $y
+}
+set cursor [expr {$top + $couple / 2.0 + 2}]
 
-# attenuating capacitors, m3_2 stacked over m3_1, trim pair in OUTL's last site
-# The m3 and m5 plates are VSS and m4 is the signal between them. Each m3_2
-# sits 0.2 um left of its m3_1, so that the m3_1 contact strip keeps 1.34 um
-# from the upper cap.
+# attenuating capacitors, stacked, with the m3 and m5 plates on VSS and the
+# latch node on m4 between them; trim pair in OUTL's last site
 set columns {OUTL OUTR OUTR OUTL}
 set pitch_x [expr {$LAT_UNIT + 8.2}]
 set pitch_y [expr {$LAT_UNIT + 2.5}]
@@ -290,12 +317,7 @@ for {set c 0} {$c < 4} {incr c} {
     for {set r 0} {$r < 4} {incr r} {
         set y [expr {$bottom + $r * $pitch_y}]
         if {$c == 3 && $r == 3} {set size $LAT_TRIM} else {set size $LAT_UNIT}
-        mim m3_1 $size $x $y
-        mim m3_2 $size [expr {$x - 0.2}] $y 1
-        set edge [expr {$x + $size / 2.0}]
-        rect m5 [expr {$edge - 0.28}] [expr {$y - 0.8}] [expr {$edge + 3.03}] [expr {$y + 0.8}]
-        stack [expr {$edge + 2.23}] $y m4 m5
-        rect m4 [expr {$edge + 1.6}] [expr {$y - 0.64}] [expr {$edge + 1.7}] [expr {$y + 0.64}]
+        stacked $size $x $y
         if {$r > 0} {rect m4 [expr {$x - 1}] $below [expr {$x + 1}] [expr {$y - $size / 2.0 - 0.4}]}
         set below [expr {$y + $size / 2.0 + 0.4}]
     }
@@ -316,7 +338,7 @@ foreach x {-28.5 28.5} {
 
 # wiring
 set joiners {
-    b {TOP -63 BOT0 -66 BOT7 -67.5 OUTL -33 SENSE_P -34.5 VCAL -36 SENSE_N -37.5 VSS {-28.5 -64.5}}
+    b {TOP -40 BOT0 -67.5 BOT7 -66 OUTL -33 SENSE_P -34.5 VCAL -36 SENSE_N -37.5 VSS {-28.5 -64.5}}
     c {OUTL {-15 -33} GATEL -16.5 VDD {-18 18 -31} TAIL -27 VSS {-28.5 28.5} OUTR 15 GATER 16.5 ILAT 27}
 }
 foreach item $stubs {

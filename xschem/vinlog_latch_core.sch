@@ -66,14 +66,14 @@ C {lab_pin.sym} 380 -500 0 0 {name=l46 sig_type=std_logic lab=GATER}
 C {lab_pin.sym} 420 -470 0 0 {name=l47 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -500 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {matches MNL} 440 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -700 0 0 {name=CCL model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -700 0 0 {name=CCL model=cap_mim_m3_1 W=28.9 L=28.9 MF=6 spiceprefix=X}
 C {lab_pin.sym} 800 -730 0 0 {name=l49 sig_type=std_logic lab=GATEL}
 C {lab_pin.sym} 800 -670 0 0 {name=l50 sig_type=std_logic lab=OUTR}
-T {cross coupling, about 0.9 of OUTR reaches GATEL} 840 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -500 0 0 {name=CCR model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {with CCL2, 20.3 pF against the auto-zero switches' kT/C on GATEL} 840 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -500 0 0 {name=CCR model=cap_mim_m3_1 W=28.9 L=28.9 MF=6 spiceprefix=X}
 C {lab_pin.sym} 800 -530 0 0 {name=l51 sig_type=std_logic lab=GATER}
 C {lab_pin.sym} 800 -470 0 0 {name=l52 sig_type=std_logic lab=OUTL}
-T {matches CCL} 840 -470 0 0 0.2 0.2 {}
+T {with CCR2, matches CCL} 840 -470 0 0 0.2 0.2 {}
 T {auto-zero switches} 0 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MAZNL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l53 sig_type=std_logic lab=GATEL}
@@ -125,15 +125,15 @@ C {lab_pin.sym} 1220 30 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {matches MRSTL} 1240 20 0 0 0.2 0.2 {}
 T {attenuating capacitors} 1300 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -1000 0 0 {name=CATTL model=cap_mim_m3_1 W=29.22 L=29.22 MF=7 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -1000 0 0 {name=CATTL model=cap_mim_m3_1 W=29.12 L=29.12 MF=7 spiceprefix=X}
 C {lab_pin.sym} 1300 -1030 0 0 {name=l85 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 1300 -970 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {with CATTL2 stacked over it, CTRIM and C_S: 27.5 x C_S extracted} 1340 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1000 0 0 {name=CTRIM model=cap_mim_m3_1 W=24.34 L=24.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1000 0 0 {name=CTRIM model=cap_mim_m3_1 W=24.32 L=24.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -1030 0 0 {name=l87 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 1700 -970 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {with CTRIM2, sets extracted OUTL to 27.5 x C_S} 1740 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CATTR model=cap_mim_m3_1 W=29.22 L=29.22 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CATTR model=cap_mim_m3_1 W=29.12 L=29.12 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2100 -1030 0 0 {name=l89 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 2100 -970 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {with CATTR2, balances extracted OUTL within 1%} 2140 -970 0 0 0.2 0.2 {}
@@ -256,12 +256,18 @@ C {lab_pin.sym} 3280 0 0 0 {name=l160 sig_type=std_logic lab=LAT_SN7_N}
 C {lab_pin.sym} 3320 -30 0 0 {name=l161 sig_type=std_logic lab=SENSE_N}
 C {lab_pin.sym} 3320 0 0 0 {name=l162 sig_type=std_logic lab=VDD}
 T {passes the upper half of the range} 3340 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 -1000 0 0 {name=CATTL2 model=cap_mim_m3_2 W=29.22 L=29.22 MF=7 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 -1000 0 0 {name=CATTL2 model=cap_mim_m3_2 W=29.12 L=29.12 MF=7 spiceprefix=X}
 C {lab_pin.sym} 1500 -1030 0 0 {name=l400 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 -970 0 0 {name=l401 sig_type=std_logic lab=OUTL}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1900 -1000 0 0 {name=CTRIM2 model=cap_mim_m3_2 W=24.34 L=24.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1900 -1000 0 0 {name=CTRIM2 model=cap_mim_m3_2 W=24.32 L=24.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -1030 0 0 {name=l402 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 -970 0 0 {name=l403 sig_type=std_logic lab=OUTL}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 2300 -1000 0 0 {name=CATTR2 model=cap_mim_m3_2 W=29.22 L=29.22 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2300 -1000 0 0 {name=CATTR2 model=cap_mim_m3_2 W=29.12 L=29.12 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2300 -1030 0 0 {name=l404 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 -970 0 0 {name=l405 sig_type=std_logic lab=OUTR}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 -700 0 0 {name=CCL2 model=cap_mim_m3_2 W=28.9 L=28.9 MF=6 spiceprefix=X}
+C {lab_pin.sym} 1000 -730 0 0 {name=l406 sig_type=std_logic lab=OUTR}
+C {lab_pin.sym} 1000 -670 0 0 {name=l407 sig_type=std_logic lab=GATEL}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 -500 0 0 {name=CCR2 model=cap_mim_m3_2 W=28.9 L=28.9 MF=6 spiceprefix=X}
+C {lab_pin.sym} 1000 -530 0 0 {name=l408 sig_type=std_logic lab=OUTL}
+C {lab_pin.sym} 1000 -470 0 0 {name=l409 sig_type=std_logic lab=GATER}
