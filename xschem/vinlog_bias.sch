@@ -70,10 +70,10 @@ C {lab_pin.sym} 920 -510 0 1 {name=l46 lab=p1}
 C {lab_pin.sym} 920 -480 0 1 {name=l47 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -360 0 0 {name=MPS L=5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -390 0 1 {name=l48 lab=PB}
-C {lab_pin.sym} 880 -360 0 0 {name=l49 lab=VCM}
+C {lab_pin.sym} 880 -360 0 0 {name=l49 lab=tail}
 C {lab_pin.sym} 920 -330 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 920 -360 0 1 {name=l51 lab=VSS}
-T {mirrors the VCM diode, 100 nA} 960 -370 0 0 0.2 0.2 {}
+T {mirrors the buffer tail diode, 100 nA: on the VCM diode, amplifier leakage into VCM when hot moved ILAT 0.3%} 960 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -220 0 0 {name=CPB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -250 0 0 {name=l52 lab=PB}
 C {lab_pin.sym} 900 -190 0 0 {name=l53 lab=VSS}
@@ -249,7 +249,7 @@ C {capa.sym} 1400 300 0 0 {name=CWVCM m=1 value=100f footprint=1206 device="cera
 C {lab_pin.sym} 1400 270 0 0 {name=l180 lab=VCM}
 C {lab_pin.sym} 1400 330 0 0 {name=l181 lab=VSS}
 T {wire estimate, VCM to the amplifier} 1440 290 0 0 0.2 0.2 {}
-T {buffer tail bias, 100 nA} -700 150 0 0 0.3 0.3 {}
+T {buffer tail and copy bias, 100 nA} -700 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 250 0 0 {name=MT1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 280 0 1 {name=l182 lab=tail1}
 C {lab_pin.sym} -720 250 0 0 {name=l183 lab=IBIAS}
