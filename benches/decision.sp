@@ -25,7 +25,7 @@ xamp vdd 0 iota vcm sense_p sense_n vout ota ota_n amp_xv amp_xv_n amp_xo amp_xo
 + vinlog_scamp
 cvout vout 0 5p
 
-.param f_up=213 f_gain1=538 f_gain2=709 f_down=994
+.param f_up=216 f_gain1=538 f_gain2=709 f_down=994
 .param edge=2n transfer=50n grid=0.1u
 .param s2=2u s3={s2+4*tick}
 + s4={s3+5*tick} s5={s4+7*tick} s6={s5+7*tick} s7={s6+7*tick}

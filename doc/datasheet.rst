@@ -67,7 +67,7 @@ c      Current    Sensor in window      g      Gain    Drop for 0.4-1.2 V
 =====  =========  ====================  =====  ======  ==================
 
 The window of a current is 0.2 to 1.1 V of drop. A sample whose drop lies below
-0.212 V steps the current up, one above 1.035 V steps it down, and between
+0.213 V steps the current up, one above 1.035 V steps it down, and between
 0.225 and 0.975 V the current is kept. The gain changes at 0.410 and 0.580 V.
 
 Conversion sequence

@@ -48,7 +48,7 @@ the 40 mV count c40, measured from c5, so a fraction f stands for a residue of
 ===========================  =======  ========  ========
 Decision                     Drop     Residue   Fraction
 ===========================  =======  ========  ========
-step current up, below       0.212 V  7.71 mV   0.208
+step current up, below       0.213 V  7.75 mV   0.211
 gain 2.0 to 1.43             0.410 V  14.9 mV   0.525
 gain 1.43 to 1.0             0.580 V  21.1 mV   0.692
 step current down, above     1.035 V  37.6 mV   0.971
@@ -58,10 +58,12 @@ A drop below 0.2 V must step the current up and a drop above 1.1 V must step
 it down. A sample whose drop lies between 0.225 and 0.975 V must keep its
 current, so that a sensor near a range boundary does not hunt between two
 currents. Either decision is right in the bands from 0.2 to 0.225 V and from
-0.975 to 1.1 V, and each step threshold lies at the geometric middle of its
-band. A sensor just stepped up then reads 4 x 0.212 = 0.848 V, below the
-step-down threshold by 0.20 e-fold, and a sensor just stepped down reads
-1.035 / 4 = 0.259 V, above the step-up threshold by the same margin.
+0.975 to 1.1 V. The step-down threshold lies at the geometric middle of its
+band. The step-up threshold lies above the middle of its band, because the count
+noise of a drop grows as the drop falls and the drops at the band's low edge
+must step (see Decided noise). A sensor just stepped up then reads 4 x 0.213 =
+0.853 V, below the step-down threshold by 0.19 e-fold, and a sensor just stepped
+down reads 1.035 / 4 = 0.259 V, above the step-up threshold by 0.20 e-fold.
 
 A counter that saturates, or a latch that resolves the wrong way, reads as
 below the window. A current source out of compliance reads as above it. The
@@ -630,7 +632,7 @@ sample period starts at once (0.54 sample periods after reset release).
 RANGE_INIT is held from the edge that starts the first sample. Each later
 period adds one conversion of each residue to running averages
 (acc + count - acc/4, rounded), so the thresholds follow the latch's time
-constant. Thresholds are held in 9.2 fixed point with the fractions 213, 538,
+constant. Thresholds are held in 9.2 fixed point with the fractions 216, 538,
 709 and 994 out of 1024; a count above a threshold reads as the smaller
 residue.
 

@@ -29,7 +29,7 @@ OUTPUT = (0.4, 1.2)
 AMP_ERROR = 0.0025
 
 # thresholds as the controller holds them, in 1/1024 of (c5 - c40) from c5
-FRACTIONS = {'up': 213, 'gain1': 538, 'gain2': 709, 'down': 994}
+FRACTIONS = {'up': 216, 'gain1': 538, 'gain2': 709, 'down': 994}
 
 ADC_BITS = 10
 ADC_FULL_SCALE = 1.2

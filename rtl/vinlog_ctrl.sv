@@ -115,11 +115,12 @@ module vinlog_ctrl_core (
   localparam logic [1:0] PHASE_WINDOW = 2'd2;
 
   // fractions of (c5 - c40) in units of 1/1024; a fraction f stands for a residue
-  // of 5 mV * 8^f, a drop 27.5 times that. The current steps up below 0.212 V
-  // (f = 0.208, 7.71 mV), the geometric middle of the 0.2 to 0.225 V band where
-  // either index serves, and down above 1.035 V (f = 0.971, 37.6 mV), the middle
-  // of the 0.975 to 1.1 V band
-  localparam logic [9:0] FRAC_STEP_UP = 10'd213;
+  // of 5 mV * 8^f, a drop 27.5 times that. The current steps up below 0.213 V
+  // (f = 0.211, 7.75 mV) in the 0.2 to 0.225 V band where either index serves,
+  // above the band's geometric middle because the count noise is largest at its
+  // low edge, and down above 1.035 V (f = 0.971, 37.6 mV), the middle of the 0.975
+  // to 1.1 V band
+  localparam logic [9:0] FRAC_STEP_UP = 10'd216;
   localparam logic [9:0] FRAC_GAIN1 = 10'd538;
   localparam logic [9:0] FRAC_GAIN2 = 10'd709;
   localparam logic [9:0] FRAC_STEP_DOWN = 10'd994;

@@ -34,7 +34,7 @@ module vinlog_ctrl_harness #(
   int latch_tick[5] = '{2, 2, 2, 6, 14};
   int amp_tick[5] = '{2, 2, 2, 6, 23};
   int main_tick[5] = '{5, 5, 5, 9, 24};
-  real fraction[4] = '{0.208, 0.525, 0.692, 0.971};
+  real fraction[4] = '{0.211, 0.525, 0.692, 0.971};
 
   // decision drops: step up below, gain 1 above, gain 2 above, step down above
   function automatic real boundary(input int k);

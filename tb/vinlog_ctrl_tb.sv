@@ -16,7 +16,7 @@ module vinlog_ctrl_tb;
       .DONE      (DONE)
   );
 
-  real fraction[4] = '{0.208, 0.525, 0.692, 0.971};
+  real fraction[4] = '{0.211, 0.525, 0.692, 0.971};
 
   task automatic check(input bit ok, input string what);
     harness.check(ok, what);
@@ -128,8 +128,8 @@ module vinlog_ctrl_tb;
 
   int first;
   real drops[$];
-  // drops at index c across the band between stepping up from c + 1 (0.212 V times
-  // the ratio, 0.83 to 0.865 V) and stepping down from c (1.035 V)
+  // drops at index c across the band between stepping up from c + 1 (0.213 V times
+  // the ratio, 0.835 to 0.87 V) and stepping down from c (1.035 V)
   real sweep[11] = '{0.80, 0.82, 0.84, 0.86, 0.88, 0.92, 0.98, 1.02, 1.04, 1.06, 1.10};
   real threshold_start[4];
   real expected_count;
