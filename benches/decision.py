@@ -9,8 +9,8 @@ from model import law  # noqa: E402
 
 COUNT_NS = 31.25
 FRACTIONS = {name: fraction / 1024 for name, fraction in law.FRACTIONS.items()}
-FIGURE = re.compile(r'^\s*(t_[a-z0-9]+_ns)\s*=\s*(\S+)\s*$')
-NEEDED = ('t_cal5_ns', 't_cal40_ns') + tuple('t_%s_ns' % name for name in FRACTIONS)
+FIGURE = re.compile(r'^\s*(t_[a-z0-9_]+_ns)\s*=\s*(\S+)\s*$')
+NEEDED = ('t_cal5_ns', 't_cal40_ns', 't_cal5_after40_ns') + tuple('t_%s_ns' % name for name in FRACTIONS)
 
 
 class BenchError(Exception):
@@ -44,17 +44,27 @@ def worst(values):
     return max(values, key=abs)
 
 
-def landings(figures):
-    cal5, cal40 = figures['t_cal5_ns'], figures['t_cal40_ns']
+def startup_cal5(figures):
+    """The start-up mean of the 5 mV time: one conversion after idle, three after a
+    40 mV conversion."""
+    return (figures['t_cal5_ns'] + 3 * figures['t_cal5_after40_ns']) / 4
 
-    # the larger residue resolves first
-    if not cal5 > cal40:
-        raise BenchError('5 mV calibration resolved no later than 40 mV calibration')
-    result = {'counts_per_efold': (cal5 - cal40) / math.log(8) / COUNT_NS}
-    for name, fraction in FRACTIONS.items():
-        threshold = cal5 - fraction * (cal5 - cal40)
-        result['landing_%s' % name] = (figures['t_%s_ns' % name] - threshold) / COUNT_NS
-    result['landing_counts'] = worst([result['landing_%s' % name] for name in FRACTIONS])
+
+def landings(figures):
+    """Each threshold residue's time against its interpolation, in counts, with the
+    thresholds of the running means (every 5 mV conversion after idle) and of the
+    start-up sums."""
+    cal40 = figures['t_cal40_ns']
+    result = {}
+    for prefix, cal5 in (('landing', figures['t_cal5_ns']), ('landing_startup', startup_cal5(figures))):
+        # the larger residue resolves first
+        if not cal5 > cal40:
+            raise BenchError('5 mV calibration resolved no later than 40 mV calibration')
+        for name, fraction in FRACTIONS.items():
+            threshold = cal5 - fraction * (cal5 - cal40)
+            result['%s_%s' % (prefix, name)] = (figures['t_%s_ns' % name] - threshold) / COUNT_NS
+    result['counts_per_efold'] = (figures['t_cal5_ns'] - cal40) / math.log(8) / COUNT_NS
+    result['landing_counts'] = worst([value for name, value in result.items() if name.startswith('landing')])
     return result
 
 

@@ -27,9 +27,9 @@ cvout vout 0 5p
 
 .param f_up=216 f_gain1=538 f_gain2=709 f_down=994
 .param edge=2n transfer=50n grid=0.1u
-.param s2=2u s3={s2+4*tick}
-+ s4={s3+5*tick} s5={s4+7*tick} s6={s5+7*tick} s7={s6+7*tick}
-.csparam tick={tick} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} half={vdd/2}
+.param s2=2u s3={s2+5*tick} s4={s3+5*tick}
++ s5={s4+5*tick} s6={s5+7*tick} s7={s6+7*tick} s8={s7+7*tick}
+.csparam tick={tick} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} s8={s8} half={vdd/2}
 .option klu reltol=1e-5
 
 * one conversion of four ticks (L = 2): a sample of the sensor drop, or a
@@ -90,24 +90,28 @@ vdrop drop_o drop_i pwl(0 0 {start} 0 {start+200n} {drop} {start+2.5*tick} {drop
 + {start+2.5*tick+200n} 0)
 .ends
 
-* a 5 mV and a 40 mV calibration as the controller alternates them, then the drops
-* of the four thresholds (fractions f_* of 1024 of the log span from 5 to 40 mV of
-* residue, 40 mV being VCAL through every unit), each after idle
+* a 5 mV, a 40 mV and a 5 mV calibration as the controller alternates them at
+* start-up, so that one 5 mV conversion follows idle, as the first start-up one
+* and every background one do, and the other follows a 40 mV conversion; then
+* the drops of the four thresholds (fractions f_* of 1024 of the log span from 5
+* to 40 mV of residue, 40 mV being VCAL through every unit), each after idle
 vxv_rest c11 0 {vdd}
 vxo_rest c13 0 {vdd}
 xcal5 0 c1 0 c2 0 c3 0 c4 0 c5 0 c6 0 c7 0 c8 0 c9 0 c10 0 d11 0 d12 0 d13 c11 d14 c13 d15 0 d16
 + conversion start={s2} cal0=1 hold7=1
 xcal40 c1 d1 c2 d2 c3 d3 c4 d4 c5 d5 c6 d6 c7 d7 c8 d8 c9 d9 c10 d10 d11 e11 d12 e12 d13 e13 d14 e14
 + d15 e15 d16 e16 conversion start={s3} cal0=1 cal7=1
-xup d1 e1 d2 e2 d3 e3 d4 e4 d5 e5 d6 e6 d7 e7 d8 e8 d9 e9 d10 e10 e11 f11 e12 f12 e13 f13 e14 f14
-+ e15 f15 e16 f16 conversion start={s4} sample=1 drop={1.1*exp(log(8)*f_up/1024)/8}
+xcal5b d1 k1 d2 k2 d3 k3 d4 k4 d5 k5 d6 k6 d7 k7 d8 k8 d9 k9 d10 k10 e11 k11 e12 k12 e13 k13 e14 k14
++ e15 k15 e16 k16 conversion start={s4} cal0=1 hold7=1
+xup k1 e1 k2 e2 k3 e3 k4 e4 k5 e5 k6 e6 k7 e7 k8 e8 k9 e9 k10 e10 k11 f11 k12 f12 k13 f13 k14 f14
++ k15 f15 k16 f16 conversion start={s5} sample=1 drop={1.1*exp(log(8)*f_up/1024)/8}
 xgain1 e1 f1 e2 f2 e3 f3 e4 f4 e5 f5 e6 f6 e7 f7 e8 f8 e9 f9 e10 f10 f11 g11 f12 g12 f13 g13 f14 g14
-+ f15 g15 f16 g16 conversion start={s5} sample=1 drop={1.1*exp(log(8)*f_gain1/1024)/8}
++ f15 g15 f16 g16 conversion start={s6} sample=1 drop={1.1*exp(log(8)*f_gain1/1024)/8}
 xgain2 f1 g1 f2 g2 f3 g3 f4 g4 f5 g5 f6 g6 f7 g7 f8 g8 f9 g9 f10 g10 g11 h11 g12 h12 g13 h13 g14 h14
-+ g15 h15 g16 h16 conversion start={s6} sample=1 drop={1.1*exp(log(8)*f_gain2/1024)/8}
++ g15 h15 g16 h16 conversion start={s7} sample=1 drop={1.1*exp(log(8)*f_gain2/1024)/8}
 xdown g1 en_s g2 az_s g3 st_s g4 sp_s g5 sc0_s g6 sc7_s g7 sn0_s g8 sn7_s g9 det_s g10 drop_s
 + h11 pre_s h12 gbuf_s h13 ota_s h14 xv_s h15 xo_s h16 asp_s
-+ conversion start={s7} sample=1 drop={1.1*exp(log(8)*f_down/1024)/8}
++ conversion start={s8} sample=1 drop={1.1*exp(log(8)*f_down/1024)/8}
 
 * control lines through kit cells
 ren en_s en_in 1k
@@ -158,7 +162,7 @@ rsense_n sense_n_source sense_n 10
 .control
 set num_threads=1
 save v(lat_st) v(done) v(vdd)
-let stop = s7 + 4*tick + 1u
+let stop = s8 + 4*tick + 1u
 * with 1 us steps and no corners while the latch regenerates, the 5 mV time moved
 * by 100 ns
 tran 1u $&stop
@@ -169,20 +173,23 @@ meas tran t_cal5 trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&h
 let from = s3 + 2.5*tick
 meas tran t_cal40 trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
 let from = s4 + 2.5*tick
-meas tran t_up trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
+meas tran t_cal5_after40 trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
 let from = s5 + 2.5*tick
-meas tran t_gain1 trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
+meas tran t_up trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
 let from = s6 + 2.5*tick
-meas tran t_gain2 trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
+meas tran t_gain1 trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
 let from = s7 + 2.5*tick
+meas tran t_gain2 trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
+let from = s8 + 2.5*tick
 meas tran t_down trig v(lat_st) val=$&half rise=1 td=$&from targ v(done) val=$&half rise=1 td=$&from
 let t_cal5_ns = t_cal5*1e9
 let t_cal40_ns = t_cal40*1e9
+let t_cal5_after40_ns = t_cal5_after40*1e9
 let t_up_ns = t_up*1e9
 let t_gain1_ns = t_gain1*1e9
 let t_gain2_ns = t_gain2*1e9
 let t_down_ns = t_down*1e9
-print t_cal5_ns t_cal40_ns t_up_ns t_gain1_ns t_gain2_ns t_down_ns
+print t_cal5_ns t_cal40_ns t_cal5_after40_ns t_up_ns t_gain1_ns t_gain2_ns t_down_ns
 meas tran supply_v find v(vdd) at=1u
 rusage
 .endc

@@ -88,22 +88,24 @@ def decided_noise_uv(noise):
 
 def latch_law(latch):
     """The sample-path law fitted on the four threshold drops, and the calibration
-    counts, from the decision deck's resolve times."""
+    counts (5 mV after idle, 40 mV, 5 mV after 40 mV), from the decision deck's
+    resolve times."""
     drops = [law.threshold_drop(name) for name in law.FRACTIONS]
     counts = [latch[f't_{name}_ns'] / decision.COUNT_NS for name in law.FRACTIONS]
     try:
         fitted = law.fit_law(drops, counts)
     except ValueError as error:
         raise ModelError(f'count law: {error}') from error
-    return fitted, latch['t_cal5_ns'] / decision.COUNT_NS, latch['t_cal40_ns'] / decision.COUNT_NS, drops, counts
+    return (fitted, latch['t_cal5_ns'] / decision.COUNT_NS, latch['t_cal40_ns'] / decision.COUNT_NS,
+            latch['t_cal5_after40_ns'] / decision.COUNT_NS, drops, counts)
 
 
 def die_from(latch, idac, noise):
     """The die's law, calibration counts, drop-referred noise and currents."""
-    fitted, count5, count40, drops, counts = latch_law(latch)
+    fitted, count5, count40, count5_after40, drops, counts = latch_law(latch)
     currents = tuple(current * (1 + idac[f'err_{name}_pct'] / 100)
                      for current, name in zip(law.CURRENTS, CURRENT_NAMES))
-    return law.Die(law=fitted, count5=count5, count40=count40,
+    return law.Die(law=fitted, count5=count5, count40=count40, count5_after40=count5_after40,
                    noise=decided_noise_uv(noise) * 1e-6 * law.ATTENUATION,
                    currents=currents), drops, counts
 
@@ -130,6 +132,7 @@ def report(latch, idac, noise):
         f'node_noise_uv = {noise["node_noise_uv"]:.4g}',
         f'noise_uv = {decided_noise_uv(noise):.4g}',
         f'c5_count = {die.count5:.5g}',
+        f'c5_after40_count = {die.count5_after40:.5g}',
         f'c40_count = {die.count40:.5g}',
     ]
     landing = decision.landings(latch)

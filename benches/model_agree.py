@@ -101,7 +101,7 @@ def worst(values):
 def figures(latch, text):
     """The figures, or the 5 mV code alone when a start-up conversion never resolved
     in its window, so that its code means nothing and no phase can be found."""
-    fitted_law, count5, count40, _, _ = error_model.latch_law(latch)
+    fitted_law, count5, count40, count5_after40, _, _ = error_model.latch_law(latch)
     anchors, compared = split(read_log(text))
     five = [c for c in anchors if c[0] == CAL5]
     if COUNT_FULL in [code for _, code, _, _ in anchors]:
@@ -112,10 +112,12 @@ def figures(latch, text):
     if not t5 > t40:
         raise LogcalError('the 5 mV conversions resolved no later than the 40 mV one')
 
-    # the model counts the calibrations as its deck does, and everything else by its law
-    model = [(code, count5 if kind == CAL5 else count40) for kind, code, _, _ in anchors]
+    # the model counts the calibrations as its deck does, the first 5 mV one after
+    # idle and the others after a 40 mV one, and everything else by its law
+    model = [(code, count40 if kind == CAL40 else (count5 if k == 0 else count5_after40))
+             for k, (kind, code, _, _) in enumerate(anchors)]
     offsets = phase(model)
-    deck = ((t5 - count5) + (t40 - count40)) / 2
+    deck = ((t5 - (count5 + 3 * count5_after40) / 4) + (t40 - count40)) / 2
 
     result = {'counts_per_efold': (t5 - t40) / math.log(anchors[-1][3] / five[0][3]),
               'c5_code': max(code for _, code, _, _ in five), 'deck_offset_counts': deck}

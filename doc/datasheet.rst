@@ -60,7 +60,7 @@ Sub-ranges
 c      Current    Sensor in window      g      Gain    Drop for 0.4-1.2 V
 =====  =========  ====================  =====  ======  ==================
 0      25.6 uA    7.8 k to 43 k         0      2.0     0.20 to 0.60 V
-1      6.4 uA     31 k to 172 k         1      1.43    0.28 to 0.84 V
+1      6.4 uA     31 k to 172 k         1      10/7    0.28 to 0.84 V
 2      1.6 uA     125 k to 688 k        2      1.0     0.40 to 1.20 V
 3      0.4 uA     500 k to 2.75 M
 4      0.1 uA     2.0 M to 11 M
@@ -107,13 +107,20 @@ Electrical characteristics
 
 .. include:: results.rst
 
+The microcontroller recovers the sensor as R = VOUT / (G I) with the exact
+gains 2, 10/7 and 1. Taking 1.43 for 10/7 reads the sensor 0.1% low.
+
 The error and noise model runs the latch, the IDAC and the latch's noise as
 transistor decks of each die at each corner at 1.62 V, then sweeps 15
-log-spaced sensors from every current whose window holds them. Its noise is an
-estimate from .noise in the auto-zero state, doubled in power for the
-regeneration, because ngspice has no periodic noise analysis. Its recovered
-resistance uses each die's untrimmed currents and an ideal 10-bit ADC of 1.2 V
-full scale. The source paper reports 0.21% for its trimmed chip (Choi, Gu,
+log-spaced sensors from every current whose window holds them, and the edges of
+every window. The noise that the latch decides on is the noise of its gates as
+auto-zero opens, with the latch nodes' noise added for the regeneration. It is
+an estimate from .noise, because ngspice has no periodic noise analysis. The
+recovered resistance of the ranging row holds a die without mismatch, as does
+the model's on the same die; over the dies, with each die's untrimmed currents,
+the model's figure is the one given for all dies. Both take an ideal 10-bit ADC
+of 1.2 V full scale, and the model the amplifier's gain error at either end of
+its 0.25% budget. The source paper reports 0.21% for its trimmed chip (Choi, Gu,
 Blaauw and Sylvester, "Wide Input Range 1.7 uW 1.2kS/s Resistive Sensor
 Interface Circuit with 1 cycle/sample Logarithmic Sub-Ranging", measurement
 results).
@@ -124,7 +131,7 @@ Curves
 .. figure:: count_residue.png
 
    Counter code against residue: the extracted latch core with the controller,
-   and the model's law fitted on the 5 and 40 mV conversions alone.
+   and the law that the model fits on its own latch deck at the same corner.
 
 .. figure:: vout_range.png
 

@@ -126,7 +126,11 @@ buffer rather than by the reference, from which VCM is fed.
 VCM is the gate of a diode-connected NMOS at 100 nA, 0.54 to 0.66 V over the
 corners (operating point of the schematic at tt, slow and fast). The gated bias
 currents ILAT, IDET and IOTA are copies of a second PMOS reference, so their
-switching leaves the IDAC line undisturbed.
+switching leaves the IDAC line undisturbed. That reference is fed by an NMOS
+mirror of the buffer tail's diode (below), not of VCM, because the amplifier
+loads VCM while the OTA is off and not while it is on. When hot, that load moved
+VCM by 0.13 mV and the latch tail by 0.3%, between the calibration conversions
+and the samples.
 
 Each IDAC group reaches SENSE_P through two low-Vt PMOS switches in series,
 gated by the group's enable complement, and an NMOS clamp holds the node between
@@ -140,13 +144,13 @@ over that window at tt, slow and fast, and by at most 0.46% at 1.62 V and 85 C.
 
 The buffer's idle and boost tails mirror a 100 nA NMOS diode of their own, fed
 from IBIAS through a unit copy, because VCM dips when the IDAC and the sampling
-switches turn on. Its mirror load is 4 um by 4 um, so that the load stays in
-saturation at the idle tail when hot and the offset stored at idle is close to
-the one at full current. The buffer is a single-stage amplifier whose dominant
-pole is the gate line itself, and its loop keeps about 90 degrees of phase
-margin at every corner with the IDAC on at c = 0 and c = 4. Its 100 nA idle
-tail stays on between samples because it holds the buffer's input node at its
-stored level.
+switches turn on. The gated copies' reference mirrors the same diode. Its
+mirror load is 4 um by 4 um, so that the load stays in saturation at the idle
+tail when hot and the offset stored at idle is close to the one at full
+current. The buffer is a single-stage amplifier whose dominant pole is the gate
+line itself, and its loop keeps about 90 degrees of phase margin at every
+corner with the IDAC on at c = 0 and c = 4. Its 100 nA idle tail stays on
+between samples because it holds the buffer's input node at its stored level.
 
 Latch and detector
 ~~~~~~~~~~~~~~~~~~
@@ -170,6 +174,47 @@ device leaks enough when hot to move the decisions by counts.
 The detector compares INR against INL differentially and trips when INR
 exceeds INL by about 100 mV, so only a resolution in the direction the residue
 drives raises DONE, and the common-mode step of the residue does not trip it.
+
+Decided noise
+~~~~~~~~~~~~~
+
+When LAT_AZ falls the gates float, and CCL and CCR keep GATEL - OUTR and
+GATER - OUTL with whatever noise they held. With x_L and x_R the latch nodes'
+departures from their trip points, d_L and d_R the errors kept on CCL and CCR,
+g the inverters' transconductance and C the node capacitance,
+
+    C dx_L/dt = -g (x_R + d_L),   C dx_R/dt = -g (x_L + d_R),
+
+so the difference x_L - x_R grows from x_L(0) - x_R(0) - (d_L - d_R), which is
+V(GATER) - V(GATEL) at the instant auto-zero opens. The noise of the gates'
+difference in the auto-zero state is therefore what the latch regenerates on,
+in the units of the residue that the transfer adds to OUTL. The inverters' own
+noise during regeneration adds to it. For white noise its input-referred
+variance, S_i / (4 g C) with S_i the noise current of the nodes, equals the
+variance of OUTL - OUTR in the auto-zero state, where each inverter is closed
+on itself. The decided noise is taken as
+
+    v_n = sqrt(v_g^2 + v_o^2)
+
+with v_g the noise of V(GATEL) - V(GATER) and v_o that of V(OUTL) - V(OUTR),
+both from .noise over 1 kHz to 100 GHz in the tick before the transfer
+(latch_noise.sp), and referred to the drop through the attenuation of 27.5.
+The kT/C of C_S adds 2 uV of residue and the sensor's own noise less, so
+neither is counted. ngspice has no periodic noise analysis, so v_n is an
+estimate.
+
+On the extracted core at 1.62 V with CCL and CCR of 1.27 pF, v_g was 71 uV and
+v_o 24 uV at tt. Of v_g, 48 uV a side came from the auto-zero PMOS switches
+(MAZPL, MAZPR), the kT/C of the gate node, and the inverters made most of the
+rest. With 20.3 pF the nominal die reads:
+
+======  ==========  ==========  ===========
+Corner  v_g (uV)    v_o (uV)    v_n (uV)
+======  ==========  ==========  ===========
+tt      27.4        21.4        34.7
+slow    25.8        22.5        34.2
+fast    31.2        23.5        39.0
+======  ==========  ==========  ===========
 
 Latch core layout
 ~~~~~~~~~~~~~~~~~
@@ -646,17 +691,20 @@ Error and noise model
 
 The model in model/ carries the full resistance sweep, which no transistor run
 can reach at a probability of 1e-4. For each die at each corner the model bench
-runs three block decks through the netlist under test at the row's supply, with
-vinlog_bias placed first in each, so that the bias takes the same mismatch
-draws in all three:
+runs three block decks through the netlist under test at the row's supply. The
+bias cell, the latch core and the detector come first in each deck, in this
+order, so that they take the same mismatch draws in every deck (checked on the
+devices' threshold shifts at one seed).
 
 =================  ==========================================================
 Deck               What the model takes from it
 =================  ==========================================================
 decision.sp        resolve times of a 5 mV and a 40 mV calibration and of the
-                   drops at the four thresholds, in the controller's schedule
+                   drops at the four thresholds; the threshold samples drive
+                   GBUF_PRE, GBUF_EN, the OTA and the amplifier's switches as
+                   a sample at c = 0 to 2 does, with the amplifier in place
 idac.sp            each settled current against IBIAS, untrimmed
-latch_noise.sp     differential noise of OUTL and OUTR in auto-zero (.noise)
+latch_noise.sp     v_g and v_o of the latch (Decided noise)
 =================  ==========================================================
 
 The count of a sample is n = b - k ln(V + V0), in CLK_CNT periods, with V the
@@ -664,23 +712,42 @@ drop. The three parameters are fitted by least squares on the four threshold
 drops, so V0 holds the latch's offset and any bend of the law near the window.
 The thresholds are computed as the controller does, from the sums of four
 calibration counts at start-up and from the stationary state of its running
-mean later, with its rounding. A count is floor(n + u + e): the counter's phase
-u is the same for every conversion of a die and is taken as uniform over dies,
-and e is normal. Its spread is the node noise times the square root of two, for
-the noise of regeneration, referred to the drop through the attenuation of
-27.5. ngspice has no periodic noise analysis, so this noise is an estimate.
+mean later, with its rounding. A count is floor(n + u + e). The counter's phase
+u is the same for every conversion of a die, because the count starts on the
+transfer's own CLK_CNT edge, so each die is taken at its worst phase (32 phases
+over one period). The noise e is normal, with the decided noise v_n referred to
+the drop through the attenuation, an estimate from .noise.
 
 A decision is wrong when the sample stays at a current whose drop lies outside
-0.2 to 1.1 V, steps away from a current whose drop lies between 0.225 and
-0.975 V, or marks valid an output that leaves 0.4 to 1.2 V with the
-amplifier's 0.25% error either way. p_wrong is the worst, over the 15
-log-spaced sensors from 10 kOhm to 10 MOhm at every current whose window holds
-each, of the probability per sample. The recovered resistance uses the die's
-untrimmed currents, the ideal gain and an ideal 10-bit ADC of 1.2 V full scale.
+0.2 to 1.1 V, steps up from a drop of 0.225 V or more, steps down from a drop
+of 0.975 V or less, or marks valid an output that leaves 0.4 to 1.2 V with the
+amplifier's 0.25% error either way. The model prints three figures of it:
 
-model_agree checks the law's form against the latch with its resolve detector
-and the controller's counter. The controller calibrates as in operation, with
-VCAL set so that three of its 40 mV-path conversions and the first background
-one see 8.18, 14.1, 21.1 and 35.5 mV. The law is fitted on the 5 and 40 mV
-conversions alone and predicts the codes of the other four, over the range of
-counter phase that the fitted conversions allow.
+================  ===========================================================
+Figure            Definition
+================  ===========================================================
+p_wrong           worst probability per sample over the 15 log-spaced sensors
+                  from 10 kOhm to 10 MOhm, at every current whose window holds
+                  each, with the die's own currents
+p_wrong_edges     worst probability per sample at the drops that those sensors
+                  never visit: 0.195, 0.2, 0.225, 0.975, 1.1 and 1.1275 V at
+                  each current, where a sensor of 10 kOhm to 10 MOhm lies there
+noise_margin      factor by which v_n may grow before the worse of the two
+                  reaches 1e-4, found to 0.3%
+================  ===========================================================
+
+The recovered resistance uses the die's untrimmed currents, the exact gains
+(2, 10/7 and 1), the amplifier's gain error at either end of its 0.25% budget
+and an ideal 10-bit ADC of 1.2 V full scale. A die without mismatch is held to
+1% over the 15 sensors (model_resistance), as the transistors are at five
+sensors (ranging_resistance).
+
+model_agree runs the model's latch deck and the whole circuit at its own corner
+and supply, and fits the law exactly as the model does. The controller
+calibrates as in operation, with VCAL set so that three of its 40 mV-path
+conversions and the first sample see 8.18, 14.1, 21.1 and 35.5 mV. The model
+counts the start-up conversions by its deck's calibration counts and the others
+by its law. The counter phase comes from the start-up 5 and 40 mV codes, and
+every other code must fall among the codes that the law gives over that phase.
+The law error is each conversion's resolve time against the law, with the
+constant offset between the two decks' calibration times removed.

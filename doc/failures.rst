@@ -337,7 +337,71 @@ of about 0.3 per sample. Each step threshold now sits at the geometric middle
 of the band where either decision is right: 0.212 V between 0.2 and 0.225 V
 (fraction 213), and 1.035 V between 0.975 and 1.1 V (fraction 994). Every
 sensor in the keep band then lies 0.06 e-fold, or 2.5 counts or more, from a
-step threshold.
+step threshold. The step-up threshold later moved to 0.213 V, as the entry on
+the noise margin at the fast corner describes.
+
+Latch decided on the gates' stored noise
+----------------------------------------
+
+The model took the latch's noise as that of OUTL against OUTR in auto-zero,
+times the square root of two, about 31 uV at tt. What the latch regenerates on
+is the difference of its gates when LAT_AZ falls, where each auto-zero switch
+leaves its kT/C on the gate with CCL or CCR: 71 uV on the extracted core at
+tt and 1.62 V, and 75 uV with the regeneration's own noise. With that noise the
+nominal die reached a wrong-sub-range probability of 1e-4 at a drop of 0.2 or
+0.225 V when the noise grew by 1.19 times (tt), against the factor of 2 that the
+noise_margin row asks. CCL and CCR are now 20.3 pF, stacked MIM with the gate on
+the middle plate, and the decided noise is 35 uV at tt and 39 uV at fast.
+
+Model decks gave the latch core other mismatch draws
+----------------------------------------------------
+
+The model's decks placed vinlog_bias first so that one die's draws served them
+all, but the latch core followed a different number of line cells in each deck,
+and the kit draws each device's mismatch in netlist order. At one seed an
+inverter device of the core had a threshold shift of -2.56 mV in the decision
+deck and +4.46 mV in the noise deck, so the model joined the law of one die with
+the noise of another. The bias cell, the latch core and the detector now come
+first in every deck, and the same device reads +0.27 mV in both.
+
+Latch tail moved with the amplifier's state
+-------------------------------------------
+
+With the threshold samples of the model's latch deck driven as a sample drives
+them, the step-up residue landed 0.44 counts early at the fast corner (1.62 V,
+nominal die), against 0.06 counts with the OTA lines held low. While the OTA is
+off, AMP_XV and AMP_XO hold X and OUT on VCM, and when hot the off amplifier
+leaks into VCM. VCM therefore sat 0.13 mV lower in the calibration conversions
+than in the samples, and the gated copies' reference, mirrored from VCM, gave
+the latch tail 0.3% more current in the samples, which shortens every sample's
+count in proportion. The gated copies' reference now mirrors the buffer tail's
+diode, which nothing outside the bias loads, and the same residue lands 0.11
+counts early.
+
+Calibration benches left the OTA copy unloaded
+----------------------------------------------
+
+logcal and model_agree drove OTA_EN into the bias cell without the amplifier,
+so the IOTA copy drove a floating node while the OTA was on. Both now hold the
+amplifier with its lines, as the whole circuit does. In logcal at tt the
+background counts then read 1 count from the start-up averages where they read
+0 (0.50 count unquantised, against 0.02), and the 14.1 mV count error moved from
+0.395 to 0.410 counts.
+
+Noise margin at the fast corner
+-------------------------------
+
+With the decided noise of the 20.3 pF coupling capacitors, the fast corner's
+worst die reached a noise margin of 1.19, and 1.63 once the gated copies'
+reference left VCM (10 dies, 1.62 V). Its limit was the 0.2 V edge, where a
+sample must step up, and the step-up threshold sat at the geometric middle of
+the 0.2 to 0.225 V band. The count noise of a drop grows as the drop falls, by
+12% from 0.225 to 0.2 V, and at the fast corner the residues land early, so the
+threshold was nearer in noise to the low edge. Raising the fraction moves the
+limit to the 0.225 V edge at the slow corner, whose residues land late. The
+worst die of the three corners reads 1.63 at fraction 213, 1.87 at 215 and 2.00
+at 216 and 217, and 216 (0.213 V) is used. The three attempts are recorded in
+runs/noise_margin.
 
 Latch deck without an operating point
 -------------------------------------

@@ -61,9 +61,10 @@ def agreement(build):
             conversions = model_agree.read_log(handle.read())
         with open(latch) as handle:
             times = error_model.figures(handle.read(), decision.NEEDED + ('supply_v',), latch)
-        fitted, count5, count40, _, _ = error_model.latch_law(times)
+        fitted, count5, count40, count5_after40, _, _ = error_model.latch_law(times)
         anchors, _ = model_agree.split(conversions)
-        pairs = [(code, count5 if kind == model_agree.CAL5 else count40) for kind, code, _, _ in anchors]
+        pairs = [(code, count40 if kind == model_agree.CAL40 else (count5 if k == 0 else count5_after40))
+                 for k, (kind, code, _, _) in enumerate(anchors)]
         offset = sum(model_agree.phase(pairs)) / 2
         found[corner_of(folder)] = ([c[3] / ATTENUATION * 1e3 for c in conversions], [c[1] for c in conversions],
                                    (fitted, offset))

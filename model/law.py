@@ -112,12 +112,14 @@ def count_pmf(mean, sigma, phase):
     return first, np.clip(probabilities, 0, None)
 
 
-def startup_sum(first, probabilities):
-    """Sum of four independent conversions, as the controller adds them at start-up."""
-    total = np.array([1.0])
-    for _ in range(4):
-        total = np.convolve(total, probabilities)
-    return 4 * first, total
+def startup_sum(first, probabilities, later=None):
+    """Sum of four independent conversions, as the controller adds them at start-up;
+    later, a (first, probabilities) pair for the last three where they differ."""
+    after_first, after = later if later is not None else (first, probabilities)
+    total = np.asarray(probabilities, dtype=float)
+    for _ in range(3):
+        total = np.convolve(total, after)
+    return first + 3 * after_first, total
 
 
 def running_sum(first, probabilities, start, iterations=400):
@@ -213,7 +215,9 @@ def recovered(resistance, current, index, gain):
 @dataclass
 class Die:
     """One die at one corner: its sample-path law, calibration counts, drop-referred
-    noise and currents."""
+    noise and currents. count5 is a 5 mV conversion after idle, as the first at
+    start-up and every background one; count5_after40 one that follows a 40 mV
+    conversion, as the other three at start-up (count5 where not given)."""
     law: Law
     count5: float
     count40: float
@@ -221,6 +225,7 @@ class Die:
     currents: tuple
     phases: int = 32
     floor: float = 1e-15
+    count5_after40: float = None
 
     def p_wrong(self, resistance, index):
         """Probability of a wrong sub-range for one sample of a sensor."""
@@ -247,11 +252,15 @@ class Die:
         cache = self.__dict__.setdefault('_sums', {})
         key = (float(phase), kind)
         if key not in cache:
+            after40 = self.count5 if self.count5_after40 is None else self.count5_after40
             sums = []
-            for count, drop in ((self.count5, VCAL / UNITS), (self.count40, VCAL)):
-                first, weights = count_pmf(count, float(self.law.sigma(drop, self.noise)), phase)
-                start = startup_sum(first, weights)
-                sums.append(start if kind == 'startup' else running_sum(first, weights, start))
+            for count, later, drop in ((self.count5, after40, VCAL / UNITS), (self.count40, self.count40, VCAL)):
+                sigma = float(self.law.sigma(drop, self.noise))
+                first, weights = count_pmf(count, sigma, phase)
+                if kind == 'startup':
+                    sums.append(startup_sum(first, weights, count_pmf(later, sigma, phase)))
+                else:
+                    sums.append(running_sum(first, weights, startup_sum(first, weights)))
             cache[key] = sums
         return cache[key]
 

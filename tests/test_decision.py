@@ -32,6 +32,16 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(result['counts_per_efold'], 48.0, places=4)
         for name in ('up', 'gain1', 'gain2', 'down'):
             self.assertAlmostEqual(result['landing_' + name], 0.0, places=4)
+            self.assertAlmostEqual(result['landing_startup_' + name], 0.0, places=4)
+
+    def test_a_late_five_after_forty_moves_the_startup_thresholds(self):
+        # three of the four start-up 5 mV conversions read 0.8 count late, so their
+        # mean is 0.6 late and the step-up threshold 0.6 (1 - 216/1024) = 0.473 late
+        result = landings('decision_memory.log')
+        self.assertAlmostEqual(result['landing_up'], 0.0, places=4)
+        self.assertAlmostEqual(result['landing_startup_up'], -0.6 * (1 - 216 / 1024), places=4)
+        self.assertAlmostEqual(result['landing_startup_down'], -0.6 * (1 - 994 / 1024), places=4)
+        self.assertAlmostEqual(result['landing_counts'], -0.6 * (1 - 216 / 1024), places=4)
 
     # a later resolution reads as a smaller residue, a positive landing
     def test_late_residue_lands_positive(self):
@@ -50,8 +60,9 @@ class KnownAnswers(unittest.TestCase):
         status, text = run('decision_late_up.log')
         self.assertEqual(status, 0)
         printed = dict(line.split(' = ') for line in text.splitlines())
-        self.assertEqual(set(printed), {'counts_per_efold', 'landing_up', 'landing_gain1', 'landing_gain2',
-                                        'landing_down', 'landing_counts'})
+        names = {'landing_%s' % name for name in ('up', 'gain1', 'gain2', 'down')}
+        names |= {'landing_startup_%s' % name for name in ('up', 'gain1', 'gain2', 'down')}
+        self.assertEqual(set(printed), names | {'counts_per_efold', 'landing_counts'})
         self.assertAlmostEqual(float(printed['landing_counts']), 2.0, places=4)
 
 

@@ -143,6 +143,10 @@ class Quantization(unittest.TestCase):
         origin, weights = law.startup_sum(100, [0.0, 1.0])
         self.assertEqual(origin + int(weights.argmax()), 404)
 
+    def test_startup_sum_with_later_conversions_apart(self):
+        origin, weights = law.startup_sum(100, [1.0], (102, [1.0]))
+        self.assertEqual(origin + int(weights.argmax()), 406)
+
     def test_running_sum_keeps_a_quiet_start(self):
         first, weights = law.count_pmf(100.2, 1e-6, 0.5)
         low, state = law.running_sum(first, weights, law.startup_sum(first, weights))
@@ -298,6 +302,7 @@ def latch_figures(slope=45.0, offset=0.0):
     figures = {f't_{name}_ns': float(known.count(law.threshold_drop(name))) * 31.25 for name in law.FRACTIONS}
     figures['t_cal5_ns'] = float(known.count(law.VCAL / law.UNITS)) * 31.25
     figures['t_cal40_ns'] = float(known.count(law.VCAL)) * 31.25
+    figures['t_cal5_after40_ns'] = figures['t_cal5_ns']
     figures['supply_v'] = 1.62
     return figures
 

@@ -24,6 +24,7 @@ def latch(scale=1.0, shift=0.0):
     times = {f't_{name}_ns': (count(scale * law.threshold_drop(name)) + shift) * 31.25 for name in law.FRACTIONS}
     times['t_cal5_ns'] = count(law.VCAL / law.UNITS) * 31.25
     times['t_cal40_ns'] = count(law.VCAL) * 31.25
+    times['t_cal5_after40_ns'] = times['t_cal5_ns']
     times['supply_v'] = 1.8
     return times
 

@@ -5,7 +5,8 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(CTRL_ROOT)/rtl/vinlog_ctrl.sv
 export SDC_FILE = $(CTRL_ROOT)/syn/vinlog_ctrl.sdc
 
-export CORE_UTILIZATION = 30
+# at 30% the detailed router left two violations in 64 stubborn-tile passes
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.45
 
 # repair at the slow corner and at both fast ones (1.95 V at 100 C and at -40 C,

@@ -12,11 +12,13 @@ TAU_NS = 1500.0
 COUNT_NS = 31.25
 
 
-def times(shifts=None):
-    """An ideal log law with tau of 1.5 us, each threshold's time moved by whole counts."""
+def times(shifts=None, memory=0.0):
+    """An ideal log law with tau of 1.5 us, each threshold's time moved by whole counts,
+    and the 5 mV conversion after a 40 mV one late by memory counts."""
     shifts = shifts or {}
     cal5 = 5000.0
-    result = {'t_cal5_ns': cal5, 't_cal40_ns': cal5 - TAU_NS * math.log(8)}
+    result = {'t_cal5_ns': cal5, 't_cal40_ns': cal5 - TAU_NS * math.log(8),
+              't_cal5_after40_ns': cal5 + memory * COUNT_NS}
     for name, fraction in FRACTIONS.items():
         residue = 5 * 8 ** (fraction / 1024)
         result['t_%s_ns' % name] = cal5 - TAU_NS * math.log(residue / 5) + shifts.get(name, 0) * COUNT_NS
@@ -42,6 +44,7 @@ def main():
     write('decision_swapped.log', swapped)
     write('decision_missing.log', times(), drop=('t_gain2_ns',))
     write('decision_garbled.log', times(), garble='3.1e+03x')
+    write('decision_memory.log', times(memory=0.8))
 
 
 if __name__ == '__main__':

@@ -44,7 +44,8 @@ def write_latch(path):
     for name, fraction in FRACTIONS.items():
         drop = 1.1 / 8 * 8 ** (fraction / 1024)
         lines.append(f't_{name}_ns = {(COUNT5 - SLOPE * math.log(drop / (1.1 / 8))) * 31.25:.4f}')
-    lines += [f't_cal5_ns = {COUNT5 * 31.25:.4f}', f't_cal40_ns = {(COUNT5 - SLOPE * math.log(8)) * 31.25:.4f}',
+    lines += [f't_cal5_ns = {COUNT5 * 31.25:.4f}', f't_cal5_after40_ns = {COUNT5 * 31.25:.4f}',
+              f't_cal40_ns = {(COUNT5 - SLOPE * math.log(8)) * 31.25:.4f}',
               'supply_v = 1.8']
     with open(path, 'w') as handle:
         handle.write('\n'.join(lines) + '\n')
