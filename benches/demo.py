@@ -7,9 +7,12 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import law  # noqa: E402
+
 LOW, HIGH = 10e3, 10e6
-CURRENTS = (25.6e-6, 6.4e-6, 1.6e-6, 0.4e-6, 0.1e-6)
-STEP_UP_V, STEP_DOWN_V = 0.2119, 1.035
+CURRENTS = law.CURRENTS
+STEP_UP_V, STEP_DOWN_V = law.threshold_drop('up'), law.threshold_drop('down')
 SUFFIX = {'': 1.0, 'k': 1e3, 'K': 1e3, 'M': 1e6, 'meg': 1e6}
 VALUE = re.compile(r'^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(k|K|M|meg)?\s*(?:ohm|Ohm)?\s*$')
 FIGURE = re.compile(r'^\s*(drop_v|vout_v|code|g|r_ohm)\s*=\s*(\S+)')

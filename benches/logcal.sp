@@ -9,7 +9,7 @@ vinlog logcal: start-up calibration, then a 14.1 mV residue in three sample peri
 * the run ends 5 us after the controller reports the third sample, so the
 * background conversions read are those of the first two periods
 .param trst=5u
-.param tstop={trst + 36*tick + 2*64*tick + 2.5*tick}
+.param tstop={trst + 44*tick + 2*64*tick + 2.5*tick}
 .csparam tick={tick}
 .csparam tstop={tstop}
 .csparam half={vdd/2}

@@ -8,7 +8,7 @@ vinlog model_agree: counts of calibration residues and a sample through the cont
 .model vinlog_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/vinlog_ctrl_cosim.vvp"] delay=100n
 
 .param trst=5u
-.param tstop={39*tick}
+.param tstop={47*tick}
 .csparam tick={tick}
 .csparam tstop={tstop}
 .csparam half={vdd/2}
@@ -21,13 +21,14 @@ ribias ibp 0 10g
 rib ibp ib 100
 cib ib 0 2p
 * VCAL through the start-up calibration. The first conversion's track tick
-* starts 2.5 ticks in; each change falls in the hold tick of the conversion
-* before the one that it serves. The 40 mV conversions after the first see
-* 0.225, 0.580 and 0.976 V (8.18, 21.1 and 35.5 mV of residue)
+* starts 2.5 ticks in and a conversion starts every five ticks; each change falls
+* in the hold tick of the conversion before the one that it serves. The 40 mV
+* conversions after the first see 0.225, 0.580 and 0.976 V (8.18, 21.1 and
+* 35.5 mV of residue)
 .param ramp=1u
-vcal vcalp 0 pwl(0 1.1 {13*tick} 1.1 {13*tick+ramp} 0.225 {17*tick} 0.225 {17*tick+ramp} 1.1
-+ {21*tick} 1.1 {21*tick+ramp} 0.580 {25*tick} 0.580 {25*tick+ramp} 1.1
-+ {29*tick} 1.1 {29*tick+ramp} 0.976 {33*tick} 0.976 {33*tick+ramp} 1.1)
+vcal vcalp 0 pwl(0 1.1 {15*tick} 1.1 {15*tick+ramp} 0.225 {20*tick} 0.225 {20*tick+ramp} 1.1
++ {25*tick} 1.1 {25*tick+ramp} 0.580 {30*tick} 0.580 {30*tick+ramp} 1.1
++ {35*tick} 1.1 {35*tick+ramp} 0.976 {40*tick} 0.976 {40*tick+ramp} 1.1)
 rcal vcalp vcal 50
 ccal vcal 0 2p
 vclk clkp 0 pulse(0 {vdd} {tick/2} 2n 2n {tick/2-2n} {tick})

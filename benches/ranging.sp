@@ -15,7 +15,7 @@ vinlog ranging: reset, calibration and one sample of a sensor from its own curre
 .param c={rsensor < 36.6k ? 0 : (rsensor < 146k ? 1 : (rsensor < 586k ? 2 : (rsensor < 2.34meg ? 3 : 4)))}
 .param m={c == 3 ? 9 : (c == 4 ? 24 : 5)}
 .param trst=5u
-.param tstop={trst + 36*tick + (m + 9)*tick}
+.param tstop={trst + 44*tick + (m + 9)*tick}
 .csparam c={c}
 .csparam rsensor={rsensor}
 .csparam tstop={tstop}

@@ -13,7 +13,7 @@ vinlog tracking: reset at 1.6 uA, calibration and samples until the output is va
 .param c=2
 .param trst=5u
 * the third sample's VALID ends by tick 32 of its period (c = 4)
-.param tstop={trst + 36*tick + 2*64*tick + 34*tick}
+.param tstop={trst + 44*tick + 2*64*tick + 34*tick}
 .csparam tstop={tstop}
 .csparam period={64*tick}
 .csparam half={vdd/2}

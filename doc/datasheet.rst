@@ -74,10 +74,10 @@ Conversion sequence
 -------------------
 
 After RST_N is released, eight calibration conversions alternate between the
-5 mV and the 40 mV residue over 32 ticks. CAL_DONE then rises and sample
-periods of 64 ticks follow at once. A period at current c runs as below, with
-the latch tick L, the amplifier's sampling tick A and the amplify tick M of the
-table.
+5 mV and the 40 mV residue over 40 ticks, each followed by an idle tick.
+CAL_DONE then rises and sample periods of 64 ticks follow at once. A period at
+current c runs as below, with the latch tick L, the amplifier's sampling tick A
+and the amplify tick M of the table.
 
 =========================  ========================================================
 Ticks                      Phase
@@ -90,7 +90,7 @@ A - 1                      OTA on
 A                          Cs samples, IDAC off
 M to M + 3                 amplify with the chosen Cf
 M + 4 to M + 7             hold, VALID high; a stepping sample holds no output
-M + 8 to M + 15            background calibration, one 5 mV and one 40 mV conversion
+M + 8 to M + 16            background calibration, a 5 mV conversion, an idle tick and a 40 mV conversion
 rest                       idle
 =========================  ========================================================
 

@@ -637,8 +637,8 @@ M r                    M = max(A, L+2) + 1: amplify, AMP_SN and AMP_CF for
 M+4 r                  hold, VALID high, RANGE updated
 M+8 r                  VALID, AMP_SN, AMP_CF low, AMP_XO high
 M+8 f                  OTA_EN low, AMP_XV high
-M+8 to M+15            background calibration, a 5 mV and a 40 mV
-                       conversion of four ticks each
+M+8 to M+16            background calibration, a 5 mV conversion of four
+                       ticks, an idle tick and a 40 mV conversion
 =====================  =====================================================
 
 ==  ====  ====  ===
@@ -652,8 +652,11 @@ c   L     A     M
 ==  ====  ====  ===
 
 L is at least 2, so every conversion has three ticks of auto-zero before its
-transfer, in which a latch that has just resolved slews its 27.5 pF nodes back
-to the trip point with its starved tail. Below c = 4 the latch and Cs sample on
+transfer. Every conversion also follows an idle tick, in which LAT_EN is low
+and the latch is reset, so each starts from the same state. A latch that has
+just resolved and stays enabled keeps a memory of its decision in its 27.5 pF
+nodes and 20.3 pF coupling capacitors, which three ticks of auto-zero through
+the starved tail do not clear. Below c = 4 the latch and Cs sample on
 the same edge (L = A), so the OTA's turn-on at A-1 kicks the sensor node a
 whole tick before either samples and never falls in the latch's regeneration
 tick. GBUF_EN and GBUF_PRE fall at max(A+1, L+2) r, after the latch has
@@ -671,9 +674,10 @@ low at t0+2 r, the VCAL switches low at t0+2 f, and the transfer and count as
 above from t0+3 r. The IDAC is off, so SENSE_P equals SENSE_N.
 
 Calibration starts on the third CLK_SEQ rising edge after RST_N rises. Four
-5 mV and four 40 mV conversions, alternating and averaged with two fractional
-bits, set the four thresholds, CAL_DONE rises 32 ticks later and the first
-sample period starts at once (0.54 sample periods after reset release).
+5 mV and four 40 mV conversions, alternating, each followed by an idle tick and
+averaged with two fractional bits, set the four thresholds. CAL_DONE rises 40
+ticks later and the first sample period starts at once (0.66 sample periods
+after reset release).
 RANGE_INIT is held from the edge that starts the first sample. Each later
 period adds one conversion of each residue to running averages
 (acc + count - acc/4, rounded), so the thresholds follow the latch's time

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan, and again later by a second reading of the plan.
-Each finding gives a failing case. The table records the finding, its severity,
+The plan was read before design work by readers who had only the
+specification and the plan, and again later in a second reading of the plan.
+Later readings covered the landed netlists, benches and model. Each finding
+gives a failing case. The table records the finding, its severity,
 the fix that the design carries and the test or run that must show the fix.
 
 ======  ========  ==============================  ===========================  ==================================
@@ -160,6 +161,85 @@ R38     minor     the running mean's rounding     none: the model carries the  p
 R39     minor     at 24 counts per e-fold and     latch_slope at least 36      model_agree at every corner
                   0.5 mV offset sigma the         counts per e-fold
                   2.28 MOhm case gives 1.1e-4
+R40     serious   the model took the latch's      decided noise from the       p_wrong, p_wrong_edges and
+                  noise as OUTL against OUTR in   gates and the latch nodes    noise_margin, 10 dies at every
+                  auto-zero times 1.41 (31 uV,    (.noise, an estimate); each  corner, 1.62 V; the model's unit
+                  tt, 1.62 V), but the latch      die at its worst counter     tests of the noise path;
+                  regenerates on its gates'       phase; CCL and CCR 20.3 pF,  runs/noise_margin
+                  stored kT/C, 71 uV (75 uV with  stacked MIM with the gate
+                  the regeneration); the nominal  on the middle plate
+                  die's noise margin was 1.19,
+                  and a drop at a band's edge
+                  0.8 count off could reach 5e-4
+R41     serious   model_agree fitted its own      model_agree runs the         model_agree and model_law at every
+                  line to the 5 and 40 mV         model's latch deck at its    corner; the drop-scale patch in
+                  conversions and never called    own corner and supply, fits  tests/cases read DROPSCALE at tt
+                  model/law.py, so a law 1.5      the law as the model does
+                  counts off could still score    and predicts every code
+                  within a count                  from 8 to 36 mV
+R42     serious   no planted circuit fault moved  fault idac_group_unit, a     model_resistance, die without
+                  a figure of the model, and      unit of the 1.6 uA group on  mismatch (the fault read +25.6% at
+                  latch_tail_quarter changed the  the 0.4 uA group's drain;    tt); LVS of vinlog_latch_core
+                  layout alone, which LVS         latch_tail_quarter in the
+                  refuses before any simulation   core's configuration
+R43     serious   the model's latch deck held     the threshold samples drive  ranging_landing, five sensors at
+                  GBUF_PRE, GBUF_EN and OTA_EN    those lines and the          every corner; decision_landing
+                  low with no amplifier, and the  amplifier's as a sample at
+                  samples at c = 3 and c = 4      c = 0 to 2 does, with the
+                  landed nowhere                  amplifier; each ranging run
+                                                  compares its sample with
+                                                  its own start-up counts
+R44     serious   so driven, the step-up residue  the gated copies' reference  decision_landing; noise_margin at
+                  landed 0.44 counts early at     mirrors the buffer tail's    fast
+                  fast (nominal die): the off     diode, not VCM (0.11 count)
+                  amplifier's leakage into VCM
+                  moved the latch tail 0.3%
+                  between calibrations and
+                  samples
+R45     minor     the latch core took other       bias, latch core and         a core device's threshold shift at
+                  mismatch draws in each of the   detector first in every      one seed: -2.56 against +4.46 mV
+                  model's decks, so the model     deck                         before, +0.27 mV in both after
+                  joined one die's law with
+                  another's noise
+R46     serious   in the layout unit 0 coupled    transfer switches at the     the model's landings at each
+                  1% over its share of C_S, so    row ends and BOT0's joiner   corner; decision_landing
+                  the step-up residue landed      outermost (0.06% over)
+                  0.43 (tt) and 0.56 (slow)
+                  counts late
+R47     minor     logcal and model_agree drove    the amplifier and its lines  cal_residue and background_counts
+                  OTA_EN with no amplifier, so    in both decks
+                  the IOTA copy drove a floating
+                  node
+R48     serious   with the step-up threshold at   step-up fraction 216 (0.213  noise_margin at every corner;
+                  the band's geometric middle     V), which gives the largest  runs/noise_margin
+                  the fast corner's worst die     worst-die margin over the
+                  had a noise margin of 1.63,     corners
+                  limited at the 0.2 V edge,
+                  where the count noise is 12%
+                  above that at 0.225 V
+R49     minor     ranging_resistance held a die   the rows say so, with the    results tables; count_err_fine and
+                  without mismatch unsaid;        model's figure over the      bg_count_diff_fine; unit tests
+                  cal_residue and                 dies beside them (stretch
+                  background_counts are single    row); unquantised figures
+                  codes; the model named 10 MOhm  printed; no worst case
+                  when every case gave 0; the     named; the patch names the
+                  clamp fault named the settle    leakage bench
+                  bench
+R50     serious   CI took 33 min 54 s on 8 cores  latch_offset from a pair of  doc/cpu_time.rst, every job with
+                  with 12,900 s of bench jobs,    drops either side of the     its start
+                  about 100 minutes on 2 cores    offset in one run; logcal
+                                                  ends after its third sample
+R51     serious   with the 20.3 pF coupling       an idle tick before every    decision_landing and the start-up
+                  capacitors a 5 mV conversion    calibration conversion that  landings; c5_after40_count against
+                  right after a 40 mV one         followed another, at         c5_count in the model's output
+                  resolved 0.6 count later than   start-up and in the
+                  one after idle (up to 1.8       background; the model
+                  counts on one die), so the      counts the two kinds of 5
+                  start-up thresholds disagreed   mV conversion apart
+                  with the running ones; counted
+                  in the model, a die landed
+                  1.38 counts off and its noise
+                  margin fell to 1.23 (tt)
 ======  ========  ==============================  ===========================  ==================================
 
 R14 and R15 came from the second reading of the plan. R14 was shown on the
@@ -170,7 +250,7 @@ conversion no auto-zero tick of its own. R16 to R18 were found on the
 schematic in whole-circuit runs at tt; each changed the schedule, and the
 schedule as changed is the one in the design reference.
 
-R19 to R31 came from a review of the landed netlists and benches. Each new row
+R19 to R31 came from a reading of the landed netlists and benches. Each new row
 was run on the circuit of its case: decision_landing on the latch with its
 0.15 um hold devices, idac_compliance on the regular-Vt switches, amp_gain_err
 on the unmended T switch and with OTA_EN moved to A f, gbuf_pm on a buffer with
@@ -183,6 +263,14 @@ configuration.
 
 R35 to R39 came from a reading of the moved step thresholds and the error
 model's definition of a wrong sub-range, given only the specification, the plan
-and the change. R35 was found by the model on the landed design. The cases of
-R36 to R39 were worked by hand over the 15 sensors with 2% current ratios,
-offsets of up to 4.5 mV and slopes of 42 to 53 counts per e-fold.
+and the change. R35 was found by the model on the landed design. The figures of
+R36 to R39 are what the count law, the controller's threshold arithmetic and the
+wrong-sub-range rules give for the 15 sensors with current ratios 2% off,
+offsets of up to 4.5 mV and slopes of 42 to 53 counts per e-fold. The
+computations that gave them were not kept in the project and have not been
+run again.
+
+R40 to R51 came from a reading of the landed model, its decks and its
+agreement bench against the whole circuit, and from the runs made to mend them.
+Each figure in the table names the bench that gave it; the model's figures are
+from the model bench on the extracted latch core at 1.62 V.

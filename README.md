@@ -140,6 +140,7 @@ Other targets:
 | `make ctrl-flow` | the controller through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make netlists` | the xschem leaf cells as SPICE |
 | `make datasheet RUN=build/signoff/vinlog LABEL="..."` | the datasheet's results table, the README's results and the curves, from the run in RUN |
+| `make cpu-time LABEL="..."` | doc/cpu_time.rst, every job of the last signoff run of both configurations with its start |
 
 ## Files
 
@@ -155,4 +156,5 @@ Other targets:
 | syn/ | synthesis, logic power and flow scripts |
 | signoff/ | the configurations, the project's copy of the locked limits, the open list, and the crossings' corners |
 | tests/ | unit tests of the measurements, their cases, planted faults |
+| runs/ | the records of each attempt at a limit: IDAC matching, the noise margin |
 | doc/ | datasheet with its curves and generated results, design reference, design review, design failures, CPU times, crossings, power against sensor resistance, the latch core's layout picture |
