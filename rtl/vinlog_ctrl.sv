@@ -127,6 +127,9 @@ module vinlog_ctrl_core (
 
   localparam logic [8:0] COUNT_FULL = 9'd511;
 
+  // last start-up tick
+  localparam logic [5:0] CAL_LAST = 6'd39;
+
   // excitation table; L = A below c = 4 keeps the OTA turn-on (A - 1) and the
   // buffer release clear of the latch's sampling edge and regeneration tick, and
   // L >= 2 gives every conversion three ticks of auto-zero
@@ -176,7 +179,10 @@ module vinlog_ctrl_core (
     endcase
   endfunction
 
-  // which conversion a tick belongs to, as {kind, phase}
+  // which conversion a tick belongs to, as {kind, phase}. Start-up conversion k
+  // takes ticks 5k to 5k + 3, and an idle tick with LAT_EN low separates every two
+  // conversions, because a latch that has just resolved carries a memory of its
+  // decision into a conversion that follows back to back.
   function automatic logic [3:0] conversion(input logic run, input logic [5:0] tick,
                                             input logic [2:0] c);
     logic [6:0] t, l, m;
@@ -185,15 +191,14 @@ module vinlog_ctrl_core (
     m = main_tick(c);
     conversion = {KIND_NONE, PHASE_TRACK};
     if (!run) begin
-      if (t < 7'd32) begin
-        conversion[3:2] = ((t / 4) % 2 == 1) ? KIND_CAL40 : KIND_CAL5;
-        conversion[1:0] = cal_phase(t % 4);
-      end
+      for (int k = 0; k < 8; k++)
+        if (t >= 7'(5 * k) && t < 7'(5 * k + 4))
+          conversion = {(k % 2 == 1) ? KIND_CAL40 : KIND_CAL5, cal_phase(t - 7'(5 * k))};
     end else if (t < l) conversion = {KIND_SAMPLE, PHASE_TRACK};
     else if (t == l) conversion = {KIND_SAMPLE, PHASE_HOLD};
     else if (t == l + 7'd1) conversion = {KIND_SAMPLE, PHASE_WINDOW};
     else if (t >= m + 7'd8 && t < m + 7'd12) conversion = {KIND_CAL5, cal_phase(t - m - 7'd8)};
-    else if (t >= m + 7'd12 && t < m + 7'd16) conversion = {KIND_CAL40, cal_phase(t - m - 7'd12)};
+    else if (t >= m + 7'd13 && t < m + 7'd17) conversion = {KIND_CAL40, cal_phase(t - m - 7'd13)};
   endfunction
 
   function automatic logic [10:0] threshold(input logic [10:0] c5, input logic [10:0] c40,
@@ -239,7 +244,7 @@ module vinlog_ctrl_core (
     index_next = index;
     if (!run) begin
       index_next = init_index;
-      if (tick == 6'd31) begin
+      if (tick == CAL_LAST) begin
         run_next  = 1'b1;
         tick_next = 6'd0;
       end
@@ -265,7 +270,7 @@ module vinlog_ctrl_core (
   wire sc7_rise_d = kind_next == KIND_CAL40 && phase_next == PHASE_TRACK;
   wire sn7_d = kind_next == KIND_CAL5;
   wire [4:0] idac_rise_d = sp_rise_d ? group_mask(index_next) : 5'd0;
-  wire pre_rise_d = run_next ? (tick_next == 6'd63 || tick_next == 6'd0) : tick_next == 6'd31;
+  wire pre_rise_d = run_next ? (tick_next == 6'd63 || tick_next == 6'd0) : tick_next == CAL_LAST;
 
   // the buffer keeps the gate line after the IDAC turns off, so the units' turn-off
   // charge never reaches the reference and the copies fed from it, and lets it go
@@ -382,21 +387,14 @@ module vinlog_ctrl_core (
   wire sc7_fall_d = kind == KIND_CAL40 && phase == PHASE_TRACK;
   wire clear_n_d = kind != KIND_NONE && phase != PHASE_TRACK;
 
-  // back-to-back conversions keep LAT_ST (and LAT_SN7 before a 5 mV one)
-  // high across the boundary, so the sequencer copy rises at the window's f
-  wire st_fall_d = window_end && (!run || kind == KIND_CAL5);
-  wire sn7_fall_d = window_end && !run && kind == KIND_CAL40 && tick != 6'd31;
-
   logic [4:0] idac_fall_q;
-  logic sp_fall_q, sc0_fall_q, sc7_fall_q, st_fall_q, sn7_fall_q, clear_n_q, ota_fall_q;
+  logic sp_fall_q, sc0_fall_q, sc7_fall_q, clear_n_q, ota_fall_q;
   always_ff @(negedge CLK_SEQ or negedge rst_n)
     if (!rst_n) begin
       idac_fall_q <= 5'd0;
       sp_fall_q <= 1'b0;
       sc0_fall_q <= 1'b0;
       sc7_fall_q <= 1'b0;
-      st_fall_q <= 1'b0;
-      sn7_fall_q <= 1'b0;
       clear_n_q <= 1'b0;
       ota_fall_q <= 1'b0;
     end else begin
@@ -404,8 +402,6 @@ module vinlog_ctrl_core (
       sp_fall_q <= sp_fall_d;
       sc0_fall_q <= sc0_fall_d;
       sc7_fall_q <= sc7_fall_d;
-      st_fall_q <= st_fall_d;
-      sn7_fall_q <= sn7_fall_d;
       clear_n_q <= clear_n_d;
       ota_fall_q <= ota_q;
     end
@@ -430,12 +426,13 @@ module vinlog_ctrl_core (
   assign AMP_SP = IDAC_EN[0];
   assign LAT_EN = lat_en_q;
   assign LAT_AZ = lat_az_q;
-  assign LAT_ST = st_rise_q || st_fall_q || transfer;
+  assign LAT_ST = st_rise_q || transfer;
   assign LAT_SP = sp_rise_q || sp_fall_q;
   assign LAT_SC0 = sc0_rise_q || sc0_fall_q;
   assign LAT_SC7 = sc7_rise_q || sc7_fall_q;
   assign LAT_SN0 = transfer;
-  assign LAT_SN7 = sn7_q || sn7_fall_q || transfer;
+  // both terms fall on the edge after a 5 mV window, and neither rises there
+  assign LAT_SN7 = sn7_q || transfer;
   assign DET_EN = det_en_q;
   // the OTA holds X on VCM through AMP_XO for half a tick before AMP_XV takes over
   assign OTA_EN = ota_q || ota_fall_q;

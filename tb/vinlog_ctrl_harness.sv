@@ -31,6 +31,8 @@ module vinlog_ctrl_harness #(
       "LAT_EN", "GBUF_EN", "GBUF_PRE", "IDAC_EN0", "IDAC_EN1", "IDAC_EN2", "IDAC_EN3",
       "IDAC_EN4"};
 
+  localparam int CAL_TICKS = 40;
+
   int latch_tick[5] = '{2, 2, 2, 6, 14};
   int amp_tick[5] = '{2, 2, 2, 6, 23};
   int main_tick[5] = '{5, 5, 5, 9, 24};
@@ -95,6 +97,26 @@ module vinlog_ctrl_harness #(
       cal_done_time = $realtime;
     end
 
+  // LAT_EN must fall on the edge that starts the idle tick before a conversion and
+  // rise on the edge that ends it, so the latch resets for the whole tick
+  realtime edge_now = 0, edge_before = 0, lat_en_rose = 0, lat_en_fell = 0;
+  real edge_delay = 5.0;
+
+  always @(posedge CLK_SEQ) begin
+    edge_before = edge_now;
+    edge_now = $realtime;
+  end
+
+  always @(posedge outputs[LAT_EN]) lat_en_rose = $realtime;
+  always @(negedge outputs[LAT_EN]) lat_en_fell = $realtime;
+
+  task automatic check_idle(input string what);
+    check(lat_en_fell >= edge_before && lat_en_fell <= edge_before + edge_delay
+          && lat_en_rose >= edge_now && lat_en_rose <= edge_now + edge_delay,
+          $sformatf("%s: LAT_EN fell %.3f ns and rose %.3f ns after the idle tick started",
+                    what, lat_en_fell - edge_before, lat_en_rose - edge_before));
+  endtask
+
   function automatic bit spans(input int h, input int low, input int high);
     spans = h >= low && h <= high;
   endfunction
@@ -150,7 +172,7 @@ module vinlog_ctrl_harness #(
     v[2] = amplify && g == 2;
     v[1] = amplify && g >= 1;
     v[0] = amplify;
-    v = v | conversion_lines(h, m + 8, 0) | conversion_lines(h, m + 12, 1);
+    v = v | conversion_lines(h, m + 8, 0) | conversion_lines(h, m + 13, 1);
     sample_lines = v;
   endfunction
 
@@ -217,18 +239,21 @@ module vinlog_ctrl_harness #(
       step = 0;
       step_before = 0;
       range_code = 0;
-    end else if (n < 32) begin
-      for (int k = 0; k < 8; k++) lines |= conversion_lines(2 * n + half, 4 * k, k % 2);
-      lines[18] = n == 31;
+    end else if (n < CAL_TICKS) begin
+      for (int k = 0; k < 8; k++) lines |= conversion_lines(2 * n + half, 5 * k, k % 2);
+      lines[18] = n == CAL_TICKS - 1;
+      if (half == 0 && n % 5 == 0 && n > 0) check_idle($sformatf("start-up conversion %0d", n / 5));
     end else begin
-      t = (n - 32) % 64;
+      t = (n - CAL_TICKS) % 64;
       h = 2 * t + half;
       if (h == 0) begin
-        sample = (n - 32) / 64;
+        sample = (n - CAL_TICKS) / 64;
         index = (sample == 0) ? ((RANGE_INIT > 4) ? 4 : RANGE_INIT) : index_decided;
         step_before = (sample == 0) ? 0 : step;
       end
       c = index;
+      if (h == 0 && sample == 0) check_idle("first sample");
+      if (h == 2 * (main_tick[c] + 13)) check_idle($sformatf("sample %0d 40 mV conversion", sample));
       if (h == 2 * (latch_tick[c] + 2)) decide();
       if (h == 2 * main_tick[c] && gain_open && !step) begin
         if (gain_of(outputs[9:7]) == gain_low || gain_of(outputs[9:7]) == gain_low + 1)
@@ -248,7 +273,7 @@ module vinlog_ctrl_harness #(
         valid_seen.push_back(!step);
       end
     end
-    tick_now = (n >= 32) ? (n - 32) % 64 : -1;
+    tick_now = (n >= CAL_TICKS) ? (n - CAL_TICKS) % 64 : -1;
     expected = {lines, status};
     mismatch |= expected ^ outputs;
     for (int b = 0; b < 31; b++) begin
@@ -262,8 +287,8 @@ module vinlog_ctrl_harness #(
       $display("%t tick %0d half %0d c %0d: outputs %b expected %b", $realtime, n, half,
                index, outputs, expected);
     expected_before = expected;
-    if (n == 31 && half == 1) close_period("calibration");
-    else if (n >= 32 && h == 127) close_period($sformatf("sample %0d c=%0d", sample, c));
+    if (n == CAL_TICKS - 1 && half == 1) close_period("calibration");
+    else if (n >= CAL_TICKS && h == 127) close_period($sformatf("sample %0d c=%0d", sample, c));
     if (half == 0) ->tick_started;
   endtask
 
@@ -312,8 +337,10 @@ module vinlog_ctrl_harness #(
     do @(tick_started); while (!(sample >= target && tick_now == t));
   endtask
 
+  // tick 42 follows the period's last conversion (40 mV at c = 4, ticks 37 to 40),
+  // so a restart or a new sensor never lands inside one
   task automatic run_samples(input int count);
-    repeat (count) wait_tick(40);
+    repeat (count) wait_tick(42);
   endtask
 
 endmodule
