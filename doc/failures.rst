@@ -278,9 +278,10 @@ Controller
   was missing from the logic power. The power script adds C V^2 f for each
   input net.
 - LAT_ST and LAT_SN7 were the OR of a transfer term and a sequencer term that
-  switched on the same edge at back-to-back conversions. A falling-edge
-  register now takes over half a tick earlier; this rests on construction, as
-  no zero- or unit-delay simulation shows such a hazard.
+  switched on the same edge at back-to-back conversions, and a falling-edge
+  register took over half a tick earlier. Since every conversion now follows an
+  idle tick, no conversion follows another directly and those registers are
+  gone.
 
 Benches
 -------
@@ -387,6 +388,22 @@ amplifier with its lines, as the whole circuit does. In logcal at tt the
 background counts then read 1 count from the start-up averages where they read
 0 (0.50 count unquantised, against 0.02), and the 14.1 mV count error moved from
 0.395 to 0.410 counts.
+
+Latch memory through the coupling capacitors
+--------------------------------------------
+
+With CCL and CCR at 20.3 pF, a 5 mV calibration conversion that followed a
+40 mV one with LAT_EN held high resolved 19 ns (0.62 count) later than one
+after idle on the nominal die at tt, and about 1.8 counts later on one die of
+ten (model bench's latch deck with a 40 mV conversion ahead of the 5 mV one,
+1.62 V). The resolved latch leaves its decision on the coupling capacitors, and
+three ticks of auto-zero through the starved tail do not clear it. Three of the
+four start-up 5 mV conversions follow a 40 mV one and every background one
+follows idle, so the start-up thresholds lay up to 1.4 counts from the running
+ones, and counted so in the model the worst die's noise margin fell to 1.23
+(tt). Every calibration conversion now follows an idle tick, in which LAT_EN is
+low and the latch is reset, and the two kinds of 5 mV conversion agree within
+0.01 count. Calibration takes 40 ticks instead of 32.
 
 Noise margin at the fast corner
 -------------------------------

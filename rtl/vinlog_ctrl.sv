@@ -191,9 +191,8 @@ module vinlog_ctrl_core (
     m = main_tick(c);
     conversion = {KIND_NONE, PHASE_TRACK};
     if (!run) begin
-      for (int k = 0; k < 8; k++)
-        if (t >= 7'(5 * k) && t < 7'(5 * k + 4))
-          conversion = {(k % 2 == 1) ? KIND_CAL40 : KIND_CAL5, cal_phase(t - 7'(5 * k))};
+      if (t <= {1'b0, CAL_LAST} && t % 7'd5 != 7'd4)
+        conversion = {((t / 7'd5) % 7'd2 == 7'd1) ? KIND_CAL40 : KIND_CAL5, cal_phase(t % 7'd5)};
     end else if (t < l) conversion = {KIND_SAMPLE, PHASE_TRACK};
     else if (t == l) conversion = {KIND_SAMPLE, PHASE_HOLD};
     else if (t == l + 7'd1) conversion = {KIND_SAMPLE, PHASE_WINDOW};
