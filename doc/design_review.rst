@@ -173,8 +173,8 @@ R40     serious   the model took the latch's      decided noise from the       p
                   0.8 count off could reach 5e-4
 R41     serious   model_agree fitted its own      model_agree runs the         model_agree and model_law at every
                   line to the 5 and 40 mV         model's latch deck at its    corner; the drop-scale patch in
-                  conversions and never called    own corner and supply, fits  tests/cases read DROPSCALE at tt
-                  model/law.py, so a law 1.5      the law as the model does
+                  conversions and never called    own corner and supply, fits  tests/cases read 2 counts and a
+                  model/law.py, so a law 1.5      the law as the model does    law error of 2.17 counts at tt
                   counts off could still score    and predicts every code
                   within a count                  from 8 to 36 mV
 R42     serious   no planted circuit fault moved  fault idac_group_unit, a     model_resistance, die without
