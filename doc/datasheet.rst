@@ -116,14 +116,14 @@ log-spaced sensors from every current whose window holds them, and the edges of
 every window. The noise that the latch decides on is the noise of its gates as
 auto-zero opens, with the latch nodes' noise added for the regeneration. It is
 an estimate from .noise, because ngspice has no periodic noise analysis. The
-recovered resistance of the ranging row holds a die without mismatch, as does
-the model's on the same die; over the dies, with each die's untrimmed currents,
-the model's figure is the one given for all dies. Both take an ideal 10-bit ADC
-of 1.2 V full scale, and the model the amplifier's gain error at either end of
-its 0.25% budget. The source paper reports 0.21% for its trimmed chip (Choi, Gu,
-Blaauw and Sylvester, "Wide Input Range 1.7 uW 1.2kS/s Resistive Sensor
-Interface Circuit with 1 cycle/sample Logarithmic Sub-Ranging", measurement
-results).
+recovered resistance of the ranging row holds a die without mismatch, and so
+does the model's row beside it. The model's figure over every die, with each
+die's untrimmed currents, is the stretch row that follows them. Both take an
+ideal 10-bit ADC of 1.2 V full scale, and the model the amplifier's gain error
+at either end of its 0.25% budget. The source paper reports 0.21% for its
+trimmed chip (Choi, Gu, Blaauw and Sylvester, "Wide Input Range 1.7 uW 1.2kS/s
+Resistive Sensor Interface Circuit with 1 cycle/sample Logarithmic
+Sub-Ranging", measurement results).
 
 Curves
 ------

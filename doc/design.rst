@@ -161,11 +161,8 @@ constant (1.29 to 1.40 us at 1.62 V, model bench on the extracted core). Each
 inverter is auto-zeroed at its own trip point and coupled to the other through
 20.3 pF (CCL and CCR), so the stored trip points cancel the inverters'
 mismatch. The kT/C of the auto-zero switches, stored on the gates with the
-coupling capacitors, sets their size. At 1.27 pF it dominated the noise that
-the latch decides on, and the gates' differential noise in auto-zero was
-71 uV rms at tt. At 20.3 pF it is 27, 26 and 31 uV at tt, slow and fast, and OUTL
-against OUTR reads 21, 22 and 23 uV (.noise of the extracted core from 1 kHz to
-100 GHz, 1.62 V). The tail is 16 copies of ILAT (1.6 uA). While LAT_EN is low
+coupling capacitors, sets their size (Decided noise). The tail is 16 copies of
+ILAT (1.6 uA). While LAT_EN is low
 the gates sit at VDD and the latch nodes at VSS, and the block draws only
 leakage. The devices that hold the gates at VDD are 1 um long, because the
 gates float during regeneration with about 0.34 V across them and a short
@@ -206,7 +203,8 @@ estimate.
 On the extracted core at 1.62 V with CCL and CCR of 1.27 pF, v_g was 71 uV and
 v_o 24 uV at tt. Of v_g, 48 uV a side came from the auto-zero PMOS switches
 (MAZPL, MAZPR), the kT/C of the gate node, and the inverters made most of the
-rest. With 20.3 pF the nominal die reads:
+rest. With 20.3 pF the nominal die reads as below (model bench with --samples 0
+on the extracted core, 1.62 V, commit fdd6958).
 
 ======  ==========  ==========  ===========
 Corner  v_g (uV)    v_o (uV)    v_n (uV)

@@ -272,5 +272,5 @@ run again.
 
 R40 to R51 came from a reading of the landed model, its decks and its
 agreement bench against the whole circuit, and from the runs made to mend them.
-Each figure in the table names the bench that gave it; the model's figures are
-from the model bench on the extracted latch core at 1.62 V.
+Each figure in the table names the bench that gave it, and the model's figures
+are from the model bench on the extracted latch core at 1.62 V.

@@ -250,7 +250,7 @@ class Die:
     def calibration(self, phase, kind):
         """Distributions of the 5 and 40 mV sums, kept for every case of the sweep."""
         cache = self.__dict__.setdefault('_sums', {})
-        key = (float(phase), kind)
+        key = (float(phase), kind, self.count5, self.count5_after40, self.count40, self.noise)
         if key not in cache:
             after40 = self.count5 if self.count5_after40 is None else self.count5_after40
             sums = []
