@@ -30,7 +30,7 @@ cvout vout 0 5p
 .param s2=2u s3={s2+5*tick} s4={s3+5*tick}
 + s5={s4+5*tick} s6={s5+7*tick} s7={s6+7*tick} s8={s7+7*tick}
 .csparam tick={tick} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} s8={s8} half={vdd/2}
-.option klu reltol=1e-4
+.option klu reltol=1e-5
 
 * one conversion of four ticks (L = 2): a sample of the sensor drop, or a
 * calibration with unit 0 (cal0) or every unit (cal7) on VCAL and the rest on

@@ -323,6 +323,11 @@ Benches
   0.4 to 2.4 uV low, against a bisection of fourteen halvings on dies 1 to 6.
   Transient steps of up to 1 us moved the 0.25 mV pair's offset by 2 uV, so
   the bench takes steps of up to 0.2 us.
+- With the amplifier and its lines in the model's latch deck a run took about
+  2.5 times as long. At reltol 1e-4 in place of 1e-5 it took 41% less, and the
+  six times of the nominal die at tt moved by at most 1.3 ns, but on one slow
+  die of the CI run the 5 mV time moved by 8.5 ns (0.27 count) and that die's
+  noise margin fell from 2.01 to 1.74. The deck stays at 1e-5.
 - signoff sim simulates the netlists as last built, so a run made after a
   schematic change and before make netlists judged the old circuit. Netlists
   are rebuilt before every bench run.
