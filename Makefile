@@ -13,7 +13,7 @@ TOOLS := xschem ngspice iverilog vvp yosys sta openroad magic signoff python3
 
 .PHONY: all build netlists layout layout-picture check-tools unit test signoff pending demo clean \
 	bench-ranging bench-tracking bench-logcal bench-latch_offset bench-settle bench-amp \
-	bench-amp_loop bench-idac bench-power bench-compliance bench-gbuf_loop bench-model bench-model_agree \
+	bench-amp_loop bench-idac bench-power bench-compliance bench-gbuf_loop bench-model bench-model_agree bench-landing \
 	datasheet power-sweep cpu-time
 
 all: build

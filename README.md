@@ -131,7 +131,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make demo R=320k` | one conversion of a sensor (10 kOhm to 10 MOhm) at tt with the whole circuit; prints RANGE, VOUT and the recovered resistance |
-| `make bench-NAME CORNER=tt` | one bench at one corner (ranging, tracking, logcal, latch_offset, model, model_agree, settle, compliance, gbuf_loop, amp, amp_loop, idac, power) |
+| `make bench-NAME CORNER=tt` | one bench at one corner (ranging, tracking, logcal, latch_offset, model, model_agree, landing, settle, compliance, gbuf_loop, amp, amp_loop, idac, power) |
 | `make layout`, `make layout-picture` | the latch core's GDS from its Magic Tcl script, with its area; its picture in doc/ |
 | `make -j4 crossings` | each block's bench at the crossings of the ranges, written to doc/crossings.rst (not part of `make test`) |
 | `make power-sweep` | the power bench at tt for five sensors (20 kOhm to 5.12 MOhm), one after another, written to doc/power_sweep.csv (not part of `make test`) |
