@@ -166,7 +166,10 @@ ILAT (1.6 uA). While LAT_EN is low
 the gates sit at VDD and the latch nodes at VSS, and the block draws only
 leakage. The devices that hold the gates at VDD are 1 um long, because the
 gates float during regeneration with about 0.34 V across them and a short
-device leaks enough when hot to move the decisions by counts.
+device leaks enough when hot to move the decisions by counts. They are 4 um
+wide, because at every reset they recharge CCL and CCR, and until the gates
+reach VDD the inverters' PMOS devices conduct into the devices that pull the
+latch nodes to VSS.
 
 The detector compares INR against INL differentially and trips when INR
 exceeds INL by about 100 mV, so only a resolution in the direction the residue
@@ -218,7 +221,7 @@ Latch core layout
 ~~~~~~~~~~~~~~~~~
 
 The latch core is drawn by one Magic Tcl script (layout/vinlog_latch_core.tcl)
-from the kit's device generators, and covers 45,394 um2.
+from the kit's device generators, and covers 45,922 um2.
 Sources and drains drop on metal 2 to metal 3 tracks, and gates rise to tracks
 above each row. The inverters are split in halves in ABBA order with dummies at
 the row ends, and their single-finger switches are mirrored about the latch

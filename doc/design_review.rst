@@ -240,6 +240,13 @@ R51     serious   with the 20.3 pF coupling       an idle tick before every    d
                   in the model, a die landed
                   1.38 counts off and its noise
                   margin fell to 1.23 (tt)
+R52     minor     with 20.3 pF coupling           hold devices 4 um wide       power at tt
+                  capacitors and hold devices     (8.16 uW)
+                  0.42 um wide the inverters
+                  conducted into the reset
+                  devices at every reset, and
+                  the power at 10 kOhm read 9.43
+                  uW at tt
 ======  ========  ==============================  ===========================  ==================================
 
 R14 and R15 came from the second reading of the plan. R14 was shown on the
@@ -270,7 +277,7 @@ offsets of up to 4.5 mV and slopes of 42 to 53 counts per e-fold. The
 computations that gave them were not kept in the project and have not been
 run again.
 
-R40 to R51 came from a reading of the landed model, its decks and its
+R40 to R52 came from a reading of the landed model, its decks and its
 agreement bench against the whole circuit, and from the runs made to mend them.
 Each figure in the table names the bench that gave it, and the model's figures
 are from the model bench on the extracted latch core at 1.62 V.

@@ -410,6 +410,22 @@ ones, and counted so in the model the worst die's noise margin fell to 1.23
 low and the latch is reset, and the two kinds of 5 mV conversion agree within
 0.01 count. Calibration takes 40 ticks instead of 32.
 
+Reset current through the coupling capacitors
+---------------------------------------------
+
+With CCL and CCR at 20.3 pF and the idle tick before every calibration
+conversion, the average power at 10 kOhm read 9.43 uW at tt, against 7.48 uW
+with 1.27 pF and no idle ticks (power bench, CI run of 43ad37a). The active
+charge of a sample was 3.19 nC against 2.29 nC. When LAT_EN falls, the hold
+devices charge each gate to VDD through its coupling capacitor, and at 0.42 um
+wide they took microseconds to do so, while the inverters' PMOS devices
+conducted into the devices that pull the latch nodes to VSS. At 2, 4 and 8 um
+the active charge read 2.69, 2.60 and 2.57 nC (the same run's power deck with
+the widths edited). The hold devices are 4 um wide, and the power is 8.16 uW.
+Their leakage onto a floating gate grows with the width, and the gate's
+capacitance grew 16 times, so a gate drifts less than it did at 0.42 um and
+1.27 pF.
+
 Noise margin at the fast corner
 -------------------------------
 
@@ -423,7 +439,9 @@ threshold was nearer in noise to the low edge. Raising the fraction moves the
 limit to the 0.225 V edge at the slow corner, whose residues land late. The
 worst die of the three corners reads 1.63 at fraction 213, 1.87 at 215 and 2.00
 at 216 and 217, and 216 (0.213 V) is used. The three attempts are recorded in
-runs/noise_margin.
+runs/noise_margin. The fast corner's worst die stays at 2.00 or a little less.
+Once the hold devices were widened, which drew the dies anew, it read 1.90, so
+the row stays open.
 
 Latch deck without an operating point
 -------------------------------------

@@ -240,10 +240,10 @@ channel c4 {g {LAT_EN_N LAT_AZ VSS} ptap {-12 12 VSS {-28.5 28.5}} ntap {-12 12 
     sd {VDD GATEL OUTL GATER OUTR}}
 row c4 c5 0.6 {
     {pfet_01v8 0.42 1 1 VDD VDD VDD}
-    {pfet_01v8 0.42 1 1 VDD GATEL LAT_EN}
+    {pfet_01v8 4 1 1 VDD GATEL LAT_EN}
     {pfet_01v8_lvt 0.42 0.35 1 OUTL GATEL LAT_AZ_N}
     {pfet_01v8_lvt 0.42 0.35 1 GATER OUTR LAT_AZ_N}
-    {pfet_01v8 0.42 1 1 GATER VDD LAT_EN}
+    {pfet_01v8 4 1 1 GATER VDD LAT_EN}
     {pfet_01v8 0.42 1 1 VDD VDD VDD}
 }
 channel c5 {g {LAT_EN LAT_AZ_N VDD} sd {VDD OUTL OUTR}}

@@ -100,13 +100,13 @@ C {lab_pin.sym} 1220 -280 0 0 {name=l67 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 1220 -250 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {matches MAZPL} 1240 -230 0 0 0.2 0.2 {}
 T {idle clamps} 0 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MHOLDL L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MHOLDL L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l69 sig_type=std_logic lab=GATEL}
 C {lab_pin.sym} -20 0 0 0 {name=l70 sig_type=std_logic lab=LAT_EN}
 C {lab_pin.sym} 20 -30 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {gates high while off, long so that it leaks little onto the floating gate when hot} 40 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MHOLDR L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gates high while off, long so that it leaks little onto the floating gate when hot, wide so that the gate reaches VDD before the inverter conducts long into MRSTL through CCL} 40 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MHOLDR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l73 sig_type=std_logic lab=GATER}
 C {lab_pin.sym} 380 0 0 0 {name=l74 sig_type=std_logic lab=LAT_EN}
 C {lab_pin.sym} 420 -30 0 0 {name=l75 sig_type=std_logic lab=VDD}

@@ -29,3 +29,19 @@ Result (worst die of 10, 1.62 V)
   The fast corner's worst die meets the row with no margin to spare: the
   search finds the probability below 1e-4 at twice the noise and above it
   0.3% higher.
+
+Later state
+  With the hold devices MHOLDL and MHOLDR widened from 0.42 to 4 um (commit
+  after 43ad37a, for the power row), the extracted netlist draws the dies'
+  mismatch anew, and the same command gave noise margins of 2.211 to 2.731
+  (tt), 2.038 to 2.723 (slow) and 1.900 to 2.327 (fast), with p_wrong_edges at
+  most 5.8e-11. The fast corner's worst die thus sits at about 2 with no
+  margin, and noise_margin stays open with its best figure.
+
+Not adopted
+  A latch tail of 12 copies instead of 16, now free of memory because every
+  conversion follows an idle tick, raised the nominal die's noise margin from
+  2.48 to 2.68 (tt), 2.23 to 2.48 (slow) and 2.18 to 2.30 (fast) at fraction
+  216 (extracted netlist edited, not committed), and moved the slow
+  landings from +0.27 to +0.47 count. Too small a gain at fast to meet the row
+  on every die; not drawn.
