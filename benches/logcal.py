@@ -28,6 +28,9 @@ def number(name, text):
 
 def read_conversions(text):
     """Each conversion line of the controller, as (kind, count), in order."""
+    # without an operating point the bias is still settling as calibration starts
+    if 'Transient op started' in text:
+        raise LogcalError('the run found no operating point')
     conversions = []
     for line in text.splitlines():
         if not line.startswith('vinlog_conversion'):

@@ -112,7 +112,9 @@ xamp vdd 0 iota vcm sp sn vout ota_en ota_en_n amp_xv amp_xv_n amp_xo amp_xo_n
 + vinlog_scamp
 cvout vout 0 5p
 
-.option klu reltol=1e-4 gmin=1e-15
+* at the default gmin every crossing finds an operating point; at 1e-15 the one
+* at ss, 1.98 V and -40 C did not once the amplifier was in the deck
+.option klu reltol=1e-4
 .control
 set num_threads=1
 save v(sp) v(sn) v(vcal) v(cal) v(lat_st) v(lat_sn0) v(done)

@@ -328,6 +328,14 @@ Benches
   six times of the nominal die at tt moved by at most 1.3 ns, but on one slow
   die of the CI run the 5 mV time moved by 8.5 ns (0.27 count) and that die's
   noise margin fell from 2.01 to 1.74. The deck stays at 1e-5.
+- With the amplifier in the calibration bench and gmin at 1e-15, the run at
+  ss, 1.98 V and -40 C (make crossings) found no operating point and began
+  from a transient one. Calibration then ran while the bias settled, the four
+  start-up 5 mV counts read 95, 144, 155 and 158, and the 14.1 mV count lay
+  12.7 counts off. The bench keeps ngspice's default gmin, with which that
+  crossing reads 0.66 count and the corners of the configuration are
+  unchanged, and the calibration and ranging readers refuse a run that began
+  from a transient operating point.
 - signoff sim simulates the netlists as last built, so a run made after a
   schematic change and before make netlists judged the old circuit. Netlists
   are rebuilt before every bench run.

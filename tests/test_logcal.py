@@ -63,6 +63,10 @@ class Figures(unittest.TestCase):
         with self.assertRaises(logcal.LogcalError):
             logcal.figures(case("logcal_garbled.log"))
 
+    def test_a_run_without_operating_point_fails(self):
+        with self.assertRaises(logcal.LogcalError):
+            logcal.figures(case("logcal_transient_op.log"))
+
     def test_missing_drop(self):
         with self.assertRaises(logcal.LogcalError):
             logcal.figures(case("logcal_missing_drop.log"))

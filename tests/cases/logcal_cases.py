@@ -21,12 +21,12 @@ def resolve_ns(kind, count, fine):
 
 
 def write(name, samples, background=((2, 151), (3, 58)), fine=(0.3, -0.2, 0.1), background_fine=(0.4, -0.7),
-          garble=None, drop=True, startup=STARTUP):
+          garble=None, drop=True, startup=STARTUP, transient_op=False):
     conversions = list(startup)
     for index, count in enumerate(samples):
         conversions.append((1, count))
         conversions += list(background)
-    lines = []
+    lines = ['Note: Transient op started', 'Note: Transient op finished successfully'] if transient_op else []
     for number, (kind, count) in enumerate(conversions, 1):
         text = garble if garble and number == len(startup) + 1 else str(count)
         lines.append(f'vinlog_conversion kind={kind} count={text} time_ns={40000 * number}')
@@ -55,6 +55,7 @@ def main():
     write('logcal_garbled.log', [105], garble='1o5')
     write('logcal_missing_drop.log', [105], drop=False)
     write('logcal_short_calibration.log', [105], startup=STARTUP[:6])
+    write('logcal_transient_op.log', [105, 106, 104], transient_op=True)
 
 
 if __name__ == '__main__':
