@@ -90,11 +90,12 @@ vdrop drop_o drop_i pwl(0 0 {start} 0 {start+200n} {drop} {start+2.5*tick} {drop
 + {start+2.5*tick+200n} 0)
 .ends
 
-* a 5 mV, a 40 mV and a 5 mV calibration as the controller alternates them at
-* start-up, so that one 5 mV conversion follows idle, as the first start-up one
-* and every background one do, and the other follows a 40 mV conversion; then
-* the drops of the four thresholds (fractions f_* of 1024 of the log span from 5
-* to 40 mV of residue, 40 mV being VCAL through every unit), each after idle
+* a 5 mV, a 40 mV and a 5 mV calibration with an idle tick between them, as the
+* controller alternates them at start-up, so that one 5 mV conversion follows
+* only idle, as the first start-up one and every background one do, and the
+* other follows a 40 mV conversion and its idle tick. Then the drops of the four
+* thresholds (fractions f_* of 1024 of the log span from 5 to 40 mV of residue,
+* 40 mV being VCAL through every unit), each after idle
 vxv_rest c11 0 {vdd}
 vxo_rest c13 0 {vdd}
 xcal5 0 c1 0 c2 0 c3 0 c4 0 c5 0 c6 0 c7 0 c8 0 c9 0 c10 0 d11 0 d12 0 d13 c11 d14 c13 d15 0 d16

@@ -704,8 +704,9 @@ devices' threshold shifts at one seed).
 =================  ==========================================================
 Deck               What the model takes from it
 =================  ==========================================================
-decision.sp        resolve times of a 5 mV and a 40 mV calibration and of the
-                   drops at the four thresholds; the threshold samples drive
+decision.sp        resolve times of 5 mV calibrations after idle and after a
+                   40 mV one, of a 40 mV calibration and of the drops at the
+                   four thresholds; the threshold samples drive
                    GBUF_PRE, GBUF_EN, the OTA and the amplifier's switches as
                    a sample at c = 0 to 2 does, with the amplifier in place
 idac.sp            each settled current against IBIAS, untrimmed
