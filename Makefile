@@ -57,6 +57,7 @@ layout-picture: $(BUILD)/layout/vinlog_latch_core.gds
 
 include mk/ctrl.mk
 include mk/crossings.mk
+include mk/powerup.mk
 
 unit:
 	python3 -m unittest discover -s tests

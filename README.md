@@ -142,6 +142,7 @@ Other targets:
 | `make bench-NAME CORNER=tt` | one bench at one corner (ranging, tracking, logcal, latch_offset, model, model_agree, landing, settle, compliance, gbuf_loop, amp, amp_loop, idac, power) |
 | `make layout`, `make layout-picture` | the latch core's GDS from its Magic Tcl script, with its area; its picture in doc/ |
 | `make -j4 crossings` | each block's bench at the crossings of the ranges, written to doc/crossings.rst (not part of `make test`) |
+| `make -j3 powerup` | the whole circuit from a supply ramp at 0 V with RST_N held for the power-up wait, at tt, slow and fast, judged by signoff/powerup/vinlog_powerup.toml and written to doc/powerup.rst (not part of `make test`) |
 | `make power-sweep` | the power bench at tt for five sensors (20 kOhm to 5.12 MOhm), one after another, written to doc/power_sweep.csv (not part of `make test`) |
 | `make ctrl-tb`, `make ctrl-reset` | the controller's testbench and reset test in Icarus |
 | `make logic-power` | the controller's power from its synthesised netlist with simulated activity |
@@ -162,7 +163,7 @@ Other targets:
 | model/ | the error and noise model: the conversion's equations (law.py) and the resistance sweep (sweep.py) |
 | tb/ | the controller's testbenches |
 | syn/ | synthesis, logic power and flow scripts |
-| signoff/ | the configurations, the project's copy of the locked limits, the open list, and the crossings' corners |
+| signoff/ | the configurations, the project's copy of the locked limits, the open list, the crossings' corners and the power-up rows |
 | tests/ | unit tests of the measurements, their cases, planted faults |
 | runs/ | the records of each attempt at a limit: IDAC matching, the noise margin |
-| doc/ | datasheet with its curves and generated results, design reference, design review, design failures, CPU times, crossings, power against sensor resistance, the latch core's layout picture |
+| doc/ | datasheet with its curves and generated results, design reference, design review, design failures, CPU times, crossings, power-up, power against sensor resistance, the latch core's layout picture |
