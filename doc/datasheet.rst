@@ -33,7 +33,7 @@ SENSE_N            analog     0 V                  sensor low end, Kelvin return
 VOUT               analog     0.4 to 1.2 V         scaled drop, valid while VALID is high
 CLK_SEQ            input      76.8 kHz             sequencing clock, 64 ticks a sample
 CLK_CNT            input      32 MHz               counting clock, gated inside to the latch window
-RST_N              input                           asynchronous reset; calibration follows release
+RST_N              input                           asynchronous reset, low after power-up for the wait in the operating conditions; calibration follows release
 RANGE_INIT[2:0]    input      0 to 4               current index loaded at reset; above 4 reads 4
 RANGE[3:0]         output     0 to 14              sub-range code s of the held sample
 VALID              output                          VOUT and RANGE may be read
@@ -51,7 +51,14 @@ Sensor                       10 kOhm to 10 MOhm, up to 2 pF in parallel
 VOUT load                    5 pF, and the ADC's 10 pF sampling capacitor
 ADC acquisition              last 25 us of VALID
 IBIAS, VCAL                  100 nA, 1.100 V, from the bench
+RST_N low after power-up     at least 1 ms after VDD reaches 1.62 V, with IBIAS and VCAL present
 ===========================  ==================================================
+
+The wait is set by the power-up runs of the whole circuit with the extracted
+latch core (make powerup at commit b652489, doc/powerup.rst). From a 1 us supply
+ramp at 0 V and with RST_N released 1 ms after it, the runs meet the ranging and
+calibration rows at tt, slow and fast, and the bias has settled within 1 mV by
+569 us after the ramp at the latest.
 
 Sub-ranges
 ----------
@@ -101,6 +108,10 @@ c      L    A    M
 3      6    6    9
 4      14   23   24
 =====  ===  ===  ===
+
+RST_N released sooner than the power-up wait after a fast supply ramp lets
+calibration run before the bias has settled, so CAL_DONE rises with wrong
+thresholds and the first samples can be mis-ranged.
 
 Electrical characteristics
 --------------------------

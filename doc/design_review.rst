@@ -247,6 +247,10 @@ R52     minor     with 20.3 pF coupling           hold devices 4 um wide       p
                   devices at every reset, and
                   the power at 10 kOhm read 9.43
                   uW at tt
+R53     serious   RST_N released 20 us after a    RST_N low 1 ms after VDD     make powerup, tt, slow, fast
+                  1 us supply ramp reads 14.1 mV  reaches 1.62 V
+                  20.5 counts low, code 7 for 6
+                  (powerup bench, tt)
 ======  ========  ==============================  ===========================  ==================================
 
 R14 and R15 came from the second reading of the plan. R14 was shown on the
