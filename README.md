@@ -129,10 +129,12 @@ co-simulation model and its synthesised netlist, runs the unit tests of the
 project's own measurements, then `signoff run` on every configuration in
 signoff/ (vinlog.toml for the whole IP, vinlog_latch_core.toml for the drawn
 core's DRC, LVS and extraction), and prints signoff/pending. `.ci/run` does the same on a CI machine, installing what it
-needs first. Its last run, of commit 69fab7a on a clean clone with an empty
-HOME, took 20 min 10 s on 8 cores. It ended SIGNOFF OPEN for vinlog, whose
+needs first. Its last run, of commit 3ddf4d0 on a clean clone with an empty
+HOME, took 35 min 13 s on 8 cores. It ended SIGNOFF OPEN for vinlog, whose
 noise_margin row stands in signoff/pending, and SIGNOFF PASS for
-vinlog_latch_core. doc/cpu_time.rst lists every job of that run.
+vinlog_latch_core. doc/cpu_time.rst lists every job of that run. Each job
+took about twice its time in the run of 69fab7a (20 min 10 s), with the same
+decks.
 
 Other targets:
 
