@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from crossings import CrossingsError, read_table
+from crossings import CrossingsError, read_table, table
 
 CORNERS = ('tt', 'slow', 'fast')
 RUN = re.compile(r'^(\w+?)_rsensor_([0-9.eE+-]+)$')
@@ -65,14 +65,6 @@ def collect(folder):
 
 def sensor(ohms):
     return f'{ohms / 1e6:g} MOhm' if ohms >= 1e6 else f'{ohms / 1e3:g} kOhm'
-
-
-def table(header, body):
-    widths = [max(len(line[k]) for line in [header] + body) for k in range(len(header))]
-    rule = '  '.join('=' * width for width in widths)
-    lines = [rule, '  '.join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ['  '.join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in body]
-    return lines + [rule]
 
 
 def rst(found, run):

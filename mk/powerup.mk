@@ -13,7 +13,7 @@ powerup: $(POWERUP_TABLES)
 
 $(BUILD)/powerup/%/spec/table.md: | build
 	@mkdir -p $(BUILD)/powerup
-	signoff sim $(POWERUP_CONFIG) powerup --corner $* --at rsensor=1e4,242.34e3 -j 2 \
+	signoff sim $(POWERUP_CONFIG) powerup --corner $* -j 2 \
 	  --out $(BUILD)/powerup/$* > $(BUILD)/powerup/$*.log 2>&1 || \
 	  echo "powerup at $*: signoff sim exited with $$?" >> $(BUILD)/powerup/$*.log
 	@test -f $@ || { echo "powerup at $* wrote no table" >&2; exit 1; }
